@@ -1,0 +1,1 @@
+"""akaspike measurements, tuning search and model."""

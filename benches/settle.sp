@@ -1,0 +1,50 @@
+akaspike settle: step out of park, then a swap between channels 1 V apart
+
+.include ../cells/akaspike.sp
+.include electrode.inc
+.include modes.inc
+.include clock.inc
+.param electrode_noisy=1 vtune={vtune_lfp}
+.include tissue.inc
+
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* channels 0 and 1 in antiphase, each 0.5 V differential at its peaks
+Vs0 s0 tissue dc 0 sin(0 1.25m 1k)
+Vs1 s1 tissue dc 0 sin(0 -1.25m 1k)
+Vs2 s2 tissue dc 0
+Vs3 s3 tissue dc 0
+
+* reset, released at 0.3 us
+Vrst rst_n_drive 0 pwl(0 0 300n 0 301n {vddd})
+
+* Burst 0 releases reset while sel toggles between 01 and 00, so no two samples agree and the
+* logic stays parked until sel = 00 is sampled twice at the peak of channel 0 (step out of park).
+* At the next peak channel 0 sits at -0.5 V and channel 1 at +0.5 V (swap).
+Vsel0 sel0_drive 0 pwl(0 {vddd} 600n {vddd} 601n 0 700n 0 701n {vddd}
++ 249.8u {vddd} 249.801u 0 749.8u 0 749.801u {vddd})
+Vsel1 sel1_drive 0 0
+Xburst0 clk_drive m1 clk_burst start=50n
+Xburst1 m1 m2 clk_burst start=249.85u
+Xburst2 m2 0 clk_burst start=749.85u
+
+Xdut e0 e1 e2 e3 ref out_p out_n vtune0 vtune1 vtune2 vtune3 sel0 sel1 clk rst_n vdd 0 vddd akaspike
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out_p out_n
+tran 2n 754.5u 0 1u
+let vout = v(out_p) - v(out_n)
+wrdata settle.txt vout
+
+* edges that first sample the new sel
+echo "events 2" > settle_params.txt
+echo "edge0 249.85e-6" >> settle_params.txt
+echo "edge1 749.85e-6" >> settle_params.txt
+echo "band 1e-3" >> settle_params.txt
+echo "final_from 3.5e-6" >> settle_params.txt
+echo "final_to 4.5e-6" >> settle_params.txt
+.endc
+.end

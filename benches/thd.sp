@@ -1,0 +1,39 @@
+akaspike thd: 5 mVpp at 100 Hz, LFP mode
+
+.include ../cells/akaspike_core.sp
+.include electrode.inc
+.include modes.inc
+.param electrode_noisy=1 vtune={vtune_lfp}
+.param on0=1 on1=0 on2=0 on3=0
+.include tissue.inc
+.include static_select.inc
+
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+
+Vs0 s0 tissue dc 0 sin(0 2.5m 100)
+Vs1 s1 tissue dc 0
+Vs2 s2 tissue dc 0
+Vs3 s3 tissue dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+let fsig = 100
+let amp = 2.5m
+let window_start = 10m
+let window_stop = 50m
+alter @vs0[sin] = [ 0 $&amp $&fsig ]
+save out_p out_n
+
+* four cycles after one cycle of start
+tran 5u 50m 0 5u
+let vout = v(out_p) - v(out_n)
+linearize vout
+wrdata thd.txt vout
+echo "fsig $&fsig" > thd_params.txt
+echo "amp $&amp" >> thd_params.txt
+echo "window_start $&window_start" >> thd_params.txt
+echo "window_stop $&window_stop" >> thd_params.txt
+.endc
+.end

@@ -1,0 +1,34 @@
+akaspike xtalk: neighbours of channel 1 driven, channel 1 selected
+
+.include ../cells/akaspike_core.sp
+.include electrode.inc
+.include modes.inc
+.param electrode_noisy=1 vtune={vtune_lfp}
+.param on0=0 on1=1 on2=0 on3=0
+.include tissue.inc
+.include static_select.inc
+
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+
+Vs0 s0 tissue dc 0 ac 1
+Vs1 s1 tissue dc 0
+Vs2 s2 tissue dc 0 ac 0
+Vs3 s3 tissue dc 0
+
+.control
+save out_p out_n xdut.outp0 xdut.outn0 xdut.outp2 xdut.outn2
+
+* drive channel 0, then channel 2
+ac lin 1 1k 1k
+let below0 = vdb(xdut.outp0, xdut.outn0) - vdb(out_p, out_n)
+alter vs0 ac = 0
+alter vs2 ac = 1
+ac lin 1 1k 1k
+let below2 = vdb(xdut.outp2, xdut.outn2) - vdb(out_p, out_n)
+let isolation_db = min(ac1.below0[0], below2[0])
+echo "isolation0_db = $&ac1.below0"
+echo "isolation2_db = $&below2"
+echo "isolation_db = $&isolation_db"
+.endc
+.end

@@ -1,0 +1,221 @@
+"""Measurement tests on records with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from akaspike import measure
+
+STEP = 10e-6
+
+
+def sampled(duration, *tones):
+    time = np.arange(0.0, duration, STEP)
+    value = np.zeros_like(time)
+    for amplitude, frequency in tones:
+        value += amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+    return time, value
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{number:.9e}" for number in row) + "\n")
+
+
+def write_params(path, params):
+    with open(path, "w") as handle:
+        for name, number in params.items():
+            handle.write(f"{name} {number}\n")
+
+
+# Tone amplitude and THD
+
+def test_tone_amplitude_separates_neighbour_tones():
+    time, value = sampled(0.05, (1.0, 100.0), (0.3, 150.0), (0.02, 1000.0))
+    assert measure.tone_amplitude(time, value, 150.0, 0.01, 0.05) == pytest.approx(0.3, rel=1e-6)
+    assert measure.tone_amplitude(time, value, 100.0, 0.01, 0.05) == pytest.approx(1.0, rel=1e-6)
+    assert measure.tone_amplitude(time, value, 250.0, 0.01, 0.05) < 1e-9
+
+
+def test_thd_of_known_harmonics():
+    time, value = sampled(0.05, (1.0, 100.0), (0.01, 200.0), (0.003, 300.0))
+    expected = 20 * math.log10(math.hypot(0.01, 0.003))
+    assert measure.thd_db(time, value, 100.0, 0.01, 0.05) == pytest.approx(expected, abs=1e-3)
+
+
+def test_thd_tells_a_factor_of_two():
+    time, small = sampled(0.05, (1.0, 100.0), (0.005, 300.0))
+    _, large = sampled(0.05, (1.0, 100.0), (0.01, 300.0))
+    difference = measure.thd_db(time, large, 100.0, 0.01, 0.05) - measure.thd_db(time, small, 100.0, 0.01, 0.05)
+    assert difference == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_window_outside_record_fails():
+    time, value = sampled(0.02, (1.0, 100.0))
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, value, 100.0, 0.0, 0.04)
+
+
+def test_non_uniform_record_fails():
+    time, value = sampled(0.05, (1.0, 100.0))
+    time = time.copy()
+    time[100] += STEP / 3
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, value, 100.0, 0.0, 0.04)
+
+
+# Settling
+
+def step_record(start, tau, initial, final, duration=10e-6, step=1e-9):
+    time = np.arange(0.0, duration, step)
+    value = np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, value
+
+
+def test_settling_time_of_exponential():
+    time, value = step_record(1e-6, 0.2e-6, -0.5, 0.5)
+    settle, final = measure.settling_time(time, value, 1e-6, 1e-3, 8e-6, 9e-6)
+    assert final == pytest.approx(0.5, abs=1e-6)
+    assert settle == pytest.approx(0.2e-6 * math.log(1.0 / 1e-3), rel=0.01)
+
+
+def test_settling_time_counts_from_the_given_edge():
+    time, value = step_record(1e-6, 0.2e-6, -0.5, 0.5)
+    early, _ = measure.settling_time(time, value, 0.5e-6, 1e-3, 8e-6, 9e-6)
+    late, _ = measure.settling_time(time, value, 1e-6, 1e-3, 8e-6, 9e-6)
+    assert early - late == pytest.approx(0.5e-6, rel=0.01)
+
+
+def test_unsettled_record_fails():
+    time, value = step_record(1e-6, 3e-6, -0.5, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, 1e-6, 1e-3, 8e-6, 9e-6)
+
+
+@pytest.mark.parametrize("taus", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
+def test_settle_reports_the_worse_event(tmp_path, taus, capsys):
+    time = np.arange(0.0, 20e-6, 1e-9)
+    value = np.full_like(time, -0.5)
+    edges = (2e-6, 11e-6)
+    levels = (0.5, -0.5)
+    for edge, level, tau in zip(edges, levels, taus):
+        before = np.interp(edge, time, value)
+        after = time >= edge
+        value[after] = level + (before - level) * np.exp(-(time[after] - edge) / tau)
+    write_table(tmp_path / "settle.txt", {"time": time, "vout": value})
+    write_params(tmp_path / "settle_params.txt", {
+        "events": 2, "band": 1e-3, "edge0": edges[0], "edge1": edges[1],
+        "final_from": 7e-6, "final_to": 8.5e-6})
+    measure.run_settle(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = max(taus) * math.log(1.0 / 1e-3) * 1e6
+    assert float(printed["settle_us"]) == pytest.approx(expected, rel=0.02)
+
+
+# Channel identity
+
+WHOLE_PARAMS = {
+    "channels": 4, "spike_amp": 250e-6, "lfp_amp": 2.5e-3,
+    "spike0_hz": 1000, "spike1_hz": 1050, "spike2_hz": 1150, "spike3_hz": 1250,
+    "lfp0_hz": 100, "lfp1_hz": 150, "lfp2_hz": 250, "lfp3_hz": 350,
+}
+
+
+def whole_record(order, gain=400.0, leak=1e-3):
+    """One 40 ms slot per entry of order, each showing that channel and leaking the rest."""
+    params = dict(WHOLE_PARAMS)
+    time = np.arange(0.0, 0.04 * len(order), STEP)
+    value = np.zeros_like(time)
+    for slot, shown in enumerate(order):
+        params[f"slot{slot}_start"] = 0.04 * slot
+        params[f"slot{slot}_stop"] = 0.04 * (slot + 1)
+        inside = (time >= 0.04 * slot) & (time < 0.04 * (slot + 1))
+        for channel in range(4):
+            scale = gain if channel == shown else gain * leak
+            for kind in ("spike", "lfp"):
+                value[inside] += scale * params[f"{kind}_amp"] * np.sin(
+                    2 * np.pi * params[f"{kind}{channel}_hz"] * time[inside])
+    return time, value, params
+
+
+def test_channels_ok_counts_right_selection(tmp_path, capsys):
+    time, value, params = whole_record([0, 1, 2, 3])
+    write_table(tmp_path / "whole.txt", {"time": time, "vout": value})
+    write_params(tmp_path / "whole_params.txt", params)
+    measure.run_whole(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["channels_ok"] == "4"
+    assert float(printed["slot2_spike_gain_db"]) == pytest.approx(20 * math.log10(400), abs=0.01)
+    assert float(printed["slot2_isolation_db"]) == pytest.approx(60.0, abs=0.05)
+
+
+def test_channels_ok_fails_a_swapped_selection(tmp_path, capsys):
+    time, value, params = whole_record([0, 2, 1, 3])
+    write_table(tmp_path / "whole.txt", {"time": time, "vout": value})
+    write_params(tmp_path / "whole_params.txt", params)
+    measure.run_whole(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["channels_ok"] == "2"
+
+
+def test_channels_ok_fails_half_gain(tmp_path, capsys):
+    time, value, params = whole_record([0, 1, 2, 3], gain=200.0)
+    write_table(tmp_path / "whole.txt", {"time": time, "vout": value})
+    write_params(tmp_path / "whole_params.txt", params)
+    measure.run_whole(str(tmp_path))
+    assert "channels_ok = 0" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("leaks", [(1e-3, 2e-2), (2e-2, 1e-3)])
+def test_isolation_takes_the_worst_neighbour(leaks):
+    time, value, params = whole_record([0])
+    inside = time < 0.04
+    # Add one strong and one weak neighbour, in both orders
+    for channel, leak in zip((1, 3), leaks):
+        value[inside] += 400 * leak * params["spike_amp"] * np.sin(
+            2 * np.pi * params[f"spike{channel}_hz"] * time[inside])
+    figures = measure.slot_figures(time, value, params, 0)
+    assert figures["isolation_db"] == pytest.approx(-20 * math.log10(2e-2 + 1e-3), abs=0.05)
+
+
+# Start-up
+
+def test_startup_ready_time(tmp_path, capsys):
+    time = np.arange(0.0, 2e-3, 1e-6)
+    iref = np.where(time < 20e-6, 0.0, 2e-6 * (1 - np.exp(-(time - 20e-6) / 5e-6)))
+    vout = np.where(time < 1e-3, 0.0, 0.3 * np.exp(-(time - 1e-3) / 100e-6))
+    write_table(tmp_path / "startup.txt", {"time": time, "iref": iref, "vout": vout})
+    write_params(tmp_path / "startup_params.txt", {"ramp_end": 10e-6, "release": 1e-3, "band": 0.1})
+    measure.run_startup(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["channel_ready_us"]) == pytest.approx(100 * math.log(3), abs=1.5)
+    assert float(printed["start_us"]) == pytest.approx(10 + 5 * math.log(10), abs=1.5)
+
+
+# Broken inputs
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.run_thd(str(tmp_path))
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "thd.txt").write_text("time vout\n0 1\n1e-5 x\n2e-5 1\n3e-5 1\n4e-5 1\n")
+    write_params(tmp_path / "thd_params.txt", {"fsig": 100, "amp": 2.5e-3, "window_start": 0, "window_stop": 4e-5})
+    with pytest.raises(measure.MeasureError):
+        measure.run_thd(str(tmp_path))
+
+
+def test_garbled_parameter_fails(tmp_path):
+    (tmp_path / "p.txt").write_text("fsig one hundred\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_params(str(tmp_path / "p.txt"))
+
+
+def test_cli_returns_failure_on_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "whole"]) == 1
