@@ -29,8 +29,8 @@ Vtune vtune_dac 0 {vtune}
 Rtune vtune_dac vtune 10k
 Rrst rst 0 1k
 Rrst_b rst_b vdd 1k
-Xbias ibl ibl1 ibl2 ibl3 ibs ibs1 ibs2 ibs3 ibr vcm_lna vcm_out vdd 0 bias
-Xchannel e0 ref_core vtune rst rst_b out_p out_n ibl ibs vcm_lna vcm_out vdd 0 channel
+Xbias ibl ibl1 ibl2 ibl3 ibs ibs1 ibs2 ibs3 ibd ibd1 ibd2 ibd3 ibr vcm_lna vcm_out vdd 0 bias
+Xchannel e0 ref_core vtune rst rst_b out_p out_n ibl ibs ibd vcm_lna vcm_out vdd 0 channel op_aid=1
 Cp out_p 0 1.3p
 Cn out_n 0 1.3p
 

@@ -6,7 +6,7 @@ buffer loop gain into the 10 pF pad
 Vdd vdd 0 {vdd}
 
 * bias cell, unused outputs sink from vdd
-Xbias vdd vdd vdd vdd vdd vdd vdd vdd ibr vcm_lna vcm_out vdd 0 bias
+Xbias vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd ibr vcm_lna vcm_out vdd 0 bias
 Xbb ibr bn vdd 0 buffer_bias
 
 * break the loop at the inverting gate, which draws no current

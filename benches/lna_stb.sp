@@ -8,7 +8,7 @@ LNA differential and common-mode loop gains
 
 * supply, bias and control pins
 VDD vdd 0 {vdd}
-XB ibl0 vdd vdd vdd vdd vdd vdd vdd vdd vcm_lna vcm_out vdd 0 bias
+XB ibl0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vcm_lna vcm_out vdd 0 bias
 VTUNE vtune 0 {vtune_lfp}
 VRST rst 0 0
 

@@ -1,6 +1,7 @@
 * Stage-2 loop gain, differential and common mode
 .include ../cells/stage2_ota.sp
 .include ../cells/dc_element.sp
+.include ../cells/dc_bias.sp
 .include ../cells/bias.sp
 
 * supplies, the OTA on its own supply branch
@@ -11,7 +12,7 @@ vrst rst vss 0
 vrstb rst_b vss {vdd}
 
 * bias cell, spare current pins on diode loads
-Xbias ibl0 ibl1 ibl2 ibl3 ib ibs1 ibs2 ibs3 ibr vcml vcm vdd vss bias
+Xbias ibl0 ibl1 ibl2 ibl3 ib ibs1 ibs2 ibs3 ibd ibd1 ibd2 ibd3 ibr vcml vcm vdd vss bias
 Xl0 ibl0 ibl0 vdd vdd sg13_hv_pmos w=6u l=1u
 Xl1 ibl1 ibl1 vdd vdd sg13_hv_pmos w=6u l=1u
 Xl2 ibl2 ibl2 vdd vdd sg13_hv_pmos w=6u l=1u
@@ -20,6 +21,12 @@ Xl5 ibs1 ibs1 vdd vdd sg13_hv_pmos w=6u l=1u
 Xl6 ibs2 ibs2 vdd vdd sg13_hv_pmos w=6u l=1u
 Xl7 ibs3 ibs3 vdd vdd sg13_hv_pmos w=6u l=1u
 Xl8 ibr ibr vdd vdd sg13_hv_pmos w=6u l=1u
+Xl9 ibd1 ibd1 vdd vdd sg13_hv_pmos w=6u l=1u
+Xl10 ibd2 ibd2 vdd vdd sg13_hv_pmos w=6u l=1u
+Xl11 ibd3 ibd3 vdd vdd sg13_hv_pmos w=6u l=1u
+
+* DC element bias
+Xdb ibd vcm ga nb vdd vss dc_bias
 
 * LNA outputs at vcm_lna behind a high impedance and 12 pF
 Rlp vcml lnap 10meg
@@ -30,16 +37,16 @@ Cln lnan vss 12p
 * input and feedback capacitors
 X3p lnap inp cap_cmim w=36.5u l=36.5u
 X3n lnan inn cap_cmim w=36.5u l=36.5u
-X4p outn inp cap_cmim w=11.5u l=11.5u
-X4n outp inn cap_cmim w=11.5u l=11.5u
+X4p outn inp cap_cmim w=11.55u l=11.55u
+X4n outp inn cap_cmim w=11.55u l=11.55u
 
 * DC elements and open reset switches
-Xdp inp outn vdd vss dc_element
-Xdn inn outp vdd vss dc_element
+Xdp inp outn ga nb vdd vss dc_element
+Xdn inn outp ga nb vdd vss dc_element
 Xrnp inp rst outn vss sg13_hv_nmos w=1u l=0.5u
-Xrpp inp rst_b outn vdd sg13_hv_pmos w=1u l=0.5u
+Xrpp inp rst_b outn vdd sg13_hv_pmos w=2u l=0.5u
 Xrnn inn rst outp vss sg13_hv_nmos w=1u l=0.5u
-Xrpn inn rst_b outp vdd sg13_hv_pmos w=1u l=0.5u
+Xrpn inn rst_b outp vdd sg13_hv_pmos w=2u l=0.5u
 
 * OTA core with its CM sense on the network side of the probes
 Xota inp inn oap oan outp outn ib vcm vdds vss stage2_core
@@ -62,6 +69,7 @@ Cmn outn vss 60f
 .nodeset v(xota.tail)=0.95 v(xota.fold1)=2.7 v(xota.fold2)=2.7 v(xota.vbp)=1.85 v(xota.vbn)=1.1
 .nodeset v(xota.vbn0)=0.75 v(xota.cmfb)=0.75 v(xota.css)=0.26 v(xota.csr)=0.26
 .nodeset v(vcm)=1.8 v(vcml)=1.2 v(lnap)=1.2 v(lnan)=1.2
+.nodeset v(ga)=1.5 v(xdp.gb)=1.5 v(xdn.gb)=1.5 v(nb)=0.45
 
 .control
 * check the operating point

@@ -5,6 +5,7 @@ akaspike thd: 5 mVpp at 100 Hz, LFP mode
 .include modes.inc
 .param electrode_noisy=1 vtune={vtune_lfp}
 .param on0=1 on1=0 on2=0 on3=0
+.param op_aid=0 reset_hold=1 reset_release=5u
 .include tissue.inc
 .include static_select.inc
 

@@ -1,6 +1,6 @@
 * Bias reference
 
-.subckt bias ibl0 ibl1 ibl2 ibl3 ibs0 ibs1 ibs2 ibs3 ibr vcm_lna vcm_out vdd vss
+.subckt bias ibl0 ibl1 ibl2 ibl3 ibs0 ibs1 ibs2 ibs3 ibd0 ibd1 ibd2 ibd3 ibr vcm_lna vcm_out vdd vss
 
 * beta multiplier core, about 2 uA PTAT
 XMN1 nb nb vss vss sg13_hv_nmos w=20u l=1u ng=2        $ W/L 20, weak inversion at 2 uA
@@ -27,14 +27,20 @@ XOS0 ibs0 nd vss vss sg13_hv_nmos w=4u l=4u
 XOS1 ibs1 nd vss vss sg13_hv_nmos w=4u l=4u
 XOS2 ibs2 nd vss vss sg13_hv_nmos w=4u l=4u
 XOS3 ibs3 nd vss vss sg13_hv_nmos w=4u l=4u
+XOD0 ibd0 nd vss vss sg13_hv_nmos w=4u l=4u
+XOD1 ibd1 nd vss vss sg13_hv_nmos w=4u l=4u
+XOD2 ibd2 nd vss vss sg13_hv_nmos w=4u l=4u
+XOD3 ibd3 nd vss vss sg13_hv_nmos w=4u l=4u
 XOR ibr nd vss vss sg13_hv_nmos w=4u l=4u
 
 * common-mode references
-* A resistor string fed by a PTAT copy gives resistor ratios times n UT ln(K), so neither
-* level follows vdd.
+* The string runs on a PTAT copy and ends in an NMOS diode, whose falling Vgs offsets most of
+* the PTAT rise, so vcm_lna stays near 1.2 V over 0 to 70 C and follows the NMOS threshold
+* like the pseudo-resistors do. Neither level follows vdd.
 XMP4 vcm_out pb vdd vdd sg13_hv_pmos w=20u l=4u        $ 2.5 x core, about 5 uA
 XR1 vcm_out vcm_lna vss rppd w=0.5u l=227u b=0         $ about 120 kOhm, vcm_out - vcm_lna = 0.6 V
-XR2 vcm_lna vss vss rppd w=0.5u l=456u b=0             $ about 240 kOhm, vcm_lna = 1.2 V
+XR2 vcm_lna ncm vss rppd w=0.5u l=217u b=0             $ about 120 kOhm, PTAT part of vcm_lna
+XMCM ncm ncm vss vss sg13_hv_nmos w=30u l=1u ng=3      $ Vgs near 0.6 V at 5 uA, CTAT part
 XCO vcm_out vss cap_cmim w=58u l=58u                   $ 5 pF, holds vcm_out when park shares charge
 XCL vcm_lna vss cap_cmim w=37u l=37u                   $ 2 pF decoupling
 

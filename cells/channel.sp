@@ -4,20 +4,21 @@
 .include lna_ota.sp
 .include stage2_ota.sp
 .include dc_element.sp
+.include dc_bias.sp
 
-.subckt channel e ref vtune rst rst_b out_p out_n ib_lna ib_s2 vcm_lna vcm_out vdd vss
+.subckt channel e ref vtune rst rst_b out_p out_n ib_lna ib_s2 ib_dc vcm_lna vcm_out vdd vss op_aid=0
 
-* pads
+* electrode pad
+* The reference pad and its pad_in are shared by the four channels, so ref arrives after them.
 XPE e ce vdd vss pad_in
-XPR ref cr vdd vss pad_in
 
 * LNA input capacitors, top plate on the floating input
 XC1P lip ce cap_cmim w=97u l=97u                       $ 14.1 pF
-XC1N lin cr cap_cmim w=97u l=97u
+XC1N lin ref cap_cmim w=97u l=97u
 
 * LNA feedback, C2 from each output to the opposite input
-XC2P lip lon cap_cmim w=15.22u l=15.22u                   $ C1/40, trimmed for 52.0 dB
-XC2N lin lop cap_cmim w=15.22u l=15.22u
+XC2P lip lon cap_cmim w=15.16u l=15.16u                   $ C1/40, trimmed for 52.0 dB
+XC2N lin lop cap_cmim w=15.16u l=15.16u
 
 * pseudo-resistors across C2
 XRP lon vtune lip vss sg13_hv_nmos w=0.3u l=1u         $ subthreshold, vtune sets fL
@@ -40,17 +41,31 @@ XC3N sin lon cap_cmim w=36.5u l=36.5u
 * stage-2 feedback
 XC4P sip out_n cap_cmim w=11.55u l=11.55u              $ 0.2 pF, gain 10
 XC4N sin out_p cap_cmim w=11.55u l=11.55u
-XDP sip out_n vdd vss dc_element
-XDN sin out_p vdd vss dc_element
+XDP sip out_n ga nb vdd vss dc_element
+XDN sin out_p ga nb vdd vss dc_element
+XDB ib_dc vcm_out ga nb vdd vss dc_bias
 
 * stage-2 reset gates across C4
 XTNP sip rst out_n vss sg13_hv_nmos w=1u l=0.5u        $ NMOS half of the reset gate
-XTPP sip rst_b out_n vdd sg13_hv_pmos w=2u l=0.5u      $ PMOS half, covers the top of the swing
+XTPP sip rst_b out_n vdd sg13_hv_pmos w=0.5u l=0.5u      $ PMOS half, small W keeps its off leakage under the DC element bound at fast
 XTNN sin rst out_p vss sg13_hv_nmos w=1u l=0.5u
-XTPN sin rst_b out_p vdd sg13_hv_pmos w=2u l=0.5u
+XTPN sin rst_b out_p vdd sg13_hv_pmos w=0.5u l=0.5u
 
 * stage 2
 XS sip sin out_p out_n ib_s2 vcm_out vdd vss stage2_ota
+
+* operating-point aid, benches only
+* ngspice finds no operating point for the floating LNA and stage-2 inputs once the reset
+* switches are open: their conductance to the rest of the circuit (1e-16 to 1e-12 S) is below
+* what the device currents resolve. A bench sets op_aid=1 to place a 1e21 H inductor across each
+* C2 and C4. It fixes the DC point and conducts under 2e-18 S at 0.1 mHz, far below the
+* pseudo-resistors and the DC elements. The default (0) leaves the cell without it.
+.if (op_aid > 0)
+LAP lip lon 1e21
+LAN lin lop 1e21
+LBP sip out_n 1e21
+LBN sin out_p 1e21
+.endif
 
 * wire loads
 XWIP lip vss cparasitic c=50f

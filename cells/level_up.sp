@@ -5,8 +5,9 @@
 XMIN in_b in vss vss sg13_lv_nmos w=0.5u l=0.13u $ light load, only one hv gate
 XMIP in_b in vddd vddd sg13_lv_pmos w=1u l=0.13u
 
-* pull-down pair. The hv gates see only vddd (1.08 V at the slow corner),
-* so they are made several times stronger than the latch PMOS.
+* pull-down pair
+* The hv gates see only vddd (1.08 V at the slow corner), so the pair is
+* made several times stronger than the latch PMOS it must overcome.
 XMN1 set_b in vss vss sg13_hv_nmos w=4u l=0.45u $ about 4x the latch PMOS at ss, 1.08 V
 XMN2 set in_b vss vss sg13_hv_nmos w=4u l=0.45u
 
@@ -15,7 +16,7 @@ XMP1 set_b set vdd vdd sg13_hv_pmos w=0.5u l=2u $ weak, long L, loses the fight 
 XMP2 set set_b vdd vdd sg13_hv_pmos w=0.5u l=2u
 
 * output drivers
-XMON1 out set_b vss vss sg13_hv_nmos w=2u l=0.45u $ drives 0.2 pF in under 1 ns
+XMON1 out set_b vss vss sg13_hv_nmos w=2u l=0.45u $ drives the 0.2 pF reset line in about 1 ns
 XMOP1 out set_b vdd vdd sg13_hv_pmos w=4u l=0.45u
 XMON2 out_b set vss vss sg13_hv_nmos w=2u l=0.45u
 XMOP2 out_b set vdd vdd sg13_hv_pmos w=4u l=0.45u

@@ -34,8 +34,5 @@ XWI6 inp3 vss cparasitic c=30f
 XWI7 inn3 vss cparasitic c=30f
 XWOP out_p vss cparasitic c=100f $ route to the pad
 XWON out_n vss cparasitic c=100f
-XWR1 rst_hv vss cparasitic c=150f $ wire to the four channels, their gates excluded
-XWR2 rst_hv_b vss cparasitic c=150f
 XWB bn vss cparasitic c=50f
-XWV vcm_out vss cparasitic c=50f
 .ends readout

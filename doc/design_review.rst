@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the
+plan, and again later on a second reading of both. Each finding below is a failing case worked
+through the plan. The table gives its severity, the fix in the design (or the reason for none) and
+the bench or test that covers it. Findings R1 to R9 come from the first review, C1 to C3 from the
+second. "Not built yet" means the covering bench or case does not exist in the project yet; each such
+item stands in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Stage-2 recovery after the multiplexer shares charge with it was budgeted at 2.5 time
+       constants and needs more than 5. With 0.1 pF parked against 0.3 pF the first error is 80 to
+       230 mV, and the settle time reaches 1.9 to 2.5 us.
+     - high
+     - The shared node is kept small (the multiplexer sits beside the buffers, about 72 fF per side
+       in the schematic), each stage-2 output carries 1.2 pF of route, and stage 2 closes its loop
+       with a time constant of about 85 ns at tt and 81 ns at slow.
+     - settle bench, every corner at 0 C and 70 C, worst of a swap between channels 1 V apart and a
+       step out of park
+   * - R2
+     - Pseudo-resistor noise reaches 1.3 to 2.1 uVrms at the fast corner when fL is 2 Hz and C1 is
+       small.
+     - high
+     - C1 is 14.1 pF and the LFP setting puts fL below 1 Hz at the fast corner.
+     - noise bench, every corner
+   * - R3
+     - The model leaves out the pseudo-resistor's 1/f^2 noise term and misses the fast corner by 17%.
+     - high
+     - The model carries the term with fL from the corner's own AC run.
+     - not built yet (the model and its test)
+   * - R4
+     - A 1/f fit cannot follow the PMOS flicker slope of the kit (efo about 1.15).
+     - medium
+     - The model fits the flicker exponent.
+     - not built yet (the model and its test)
+   * - R5
+     - The planted noise fault (input pair at a quarter of its area) stays under the noise limit.
+     - high
+     - The fault cuts the input pair's length by 20, which must fail the noise row at every corner.
+     - not built yet (the planted faults)
+   * - R6
+     - vtune = vdd leaves the LNA with 20 to 36 degrees of phase margin.
+     - high
+     - vtune = vdd is not a mode. Recovery is by rst_n through reset switches across C2 and C4. The
+       LNA's stability is shown at the LFP and the spike settings.
+     - lna_stb bench (worse of the two settings), startup bench
+   * - R7
+     - Stage 2 takes seconds to reach its operating point after power-up through its pA element.
+     - medium
+     - rst_n closes reset switches across every C2 and C4, which set the floating nodes.
+     - startup bench
+   * - R8
+     - With sel held at the reset value through reset, channel 0 never reaches the output.
+     - high
+     - The first agreed sample after reset is always taken (select_ctrl).
+     - whole and whole_typ select channel 0 first after a reset; the logic bench case is not built yet
+   * - R9
+     - sel bits that straddle a clk edge select a wrong channel for one period.
+     - medium
+     - A selection is taken only on two agreeing samples. The settle budget carries the extra period.
+     - settle bench (timed from the first edge that samples the new sel); the logic bench case is not
+       built yet
