@@ -17,6 +17,9 @@ Vs1 s1 tissue dc 0
 Vs2 s2 tissue dc 0
 Vs3 s3 tissue dc 0
 
+* KLU, because the sparse solver's pivoting fails at the first time step of the whole core
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

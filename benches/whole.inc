@@ -43,6 +43,9 @@ Xburst3 m3 0 clk_burst start={3*slot-100n}
 
 Xdut e0 e1 e2 e3 ref out_p out_n vtune0 vtune1 vtune2 vtune3 sel0 sel1 clk rst_n vdd 0 vddd akaspike
 
+* KLU, because the sparse solver's pivoting fails at the first time step of the whole core
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -27,9 +27,16 @@ alter vs0 ac = 0
 alter vs2 ac = 1
 ac lin 1 1k 1k
 let below2 = vdb(xdut.outp2, xdut.outn2) - vdb(out_p, out_n)
-let isolation_db = min(ac1.below0[0], below2[0])
-echo "isolation0_db = $&ac1.below0"
-echo "isolation2_db = $&below2"
+let isolation0_db = ac1.below0
+let isolation2_db = below2
+echo "isolation0_db = $&isolation0_db"
+echo "isolation2_db = $&isolation2_db"
+
+* report the worse neighbour
+let isolation_db = isolation2_db
+if isolation0_db < isolation2_db
+  let isolation_db = isolation0_db
+end
 echo "isolation_db = $&isolation_db"
 .endc
 .end

@@ -70,3 +70,27 @@ item stands in the pending list of the sign-off configuration.
      - A selection is taken only on two agreeing samples. The settle budget carries the extra period.
      - settle bench (timed from the first edge that samples the new sel); the logic bench case is not
        built yet
+   * - C1
+     - Releasing rst_n at the peak of a 5 mVpp LFP at the slow corner stores 2.5 mV on C1. The channel
+       then sits 1 V differential from zero, beyond its swing, and the LFP-mode low cut-off lets that
+       decay only over seconds. Every row passes because the start-up row has no input.
+     - high
+     - The start sequence releases rst_n with vtune at its spike setting and then ramps vtune to
+       vtune_lfp over about 1 s. The bounded stage-2 element limits the second stage's own share of
+       the recovery to its slew of I0/C4, about 0.7 V/s at typical.
+     - not built yet (a slow-corner case released at the LFP peak, checking offset and THD)
+   * - C2
+     - Charging C1 at power-up moves 6.3 pC through the recording electrode's 1 nF, which settles
+       through 50 MOhm in about 50 ms. Released earlier, the LNA sees an input drift that reaches full
+       scale at the output in about 28 ms, after a short start-up record has passed.
+     - high
+     - rst_n is held low for at least 250 ms after both supplies are up (README, Operation).
+     - startup bench (250 ms hold, 200 ms checked after release), which does not run yet
+   * - C3
+     - Unequal bounds of the two DC elements shift the stage-2 outputs during a sustained LFP, because
+       zero average current then needs an unequal duty. With bounds of 1.5:1 the shift is 0.15 V.
+     - medium
+     - The bound of each limiting device copies a replica current, and a 1 mV threshold mismatch
+       between the two limiters moves the bound by 2.4%. That shifts the output by about 9 mV at a
+       0.5 V peak (scratch, typical, 2 s transient with a 1 mV offset gave -7 mV heading for -8 mV).
+     - not built yet (seeded-mismatch THD case at 3.0 V)

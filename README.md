@@ -1,0 +1,112 @@
+# akaspike
+
+akaspike is a four-channel neural-probe recording front end for IHP SG13G2. Four electrode pads and one
+shared reference pad feed four capacitively coupled two-stage channels on the 3.3 V sg13_hv devices. A
+differential 4:1 transmission-gate multiplexer picks one channel, and two unity-gain Miller buffers drive
+it into two 10 pF pads. The path has 52 dB of gain and carries spikes and a 5 mVpp local field potential
+(LFP) together. The LNA's pseudo-resistors tune the low cut-off, and the second stage closes its DC loop
+through an element whose current is bounded in both directions, so its +-0.5 V output swing never turns
+that element on.
+
+```
+ e0..e3 -- pad_in -- C1 --+-- LNA x40 --+-- C3 --+-- stage 2 x10 --+
+ ref ----- pad_in -- C1 --+  C2 || pseudo-R      |  C4 || bounded   |
+           (shared by the four channels)         |     DC element   |
+                                                                    v
+         select_ctrl (1.2 V) -- level shifters -- 4:1 TG mux + park -- buffers -- out_p, out_n (10 pF)
+ bias: beta multiplier + start-up, 1 uA to every block, vcm_lna and vcm_out
+ reset switches across every C2 and C4, closed while rst_n is low
+```
+
+## Set-up and first runs
+
+On a fresh machine with the tools below, these two commands do all the set-up and run the main job and
+the tests:
+
+```
+make typ     # Python environment, select_ctrl netlist, whole circuit at typical
+make test    # Python environment, measurement tests (pytest)
+```
+
+`make corners` runs every bench at every corner with the mismatch rows, and is what CI runs after the
+tests. `make layout`, `make model` and `make datasheet` are not built yet and stop with a message.
+
+The project needs these tools on the machine: ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. signoff
+runs the benches at the corners and holds every figure to the specification. The last line of its run
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, which lists every figure not met yet and every part not built yet, with its
+reason.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim
+signoff/akaspike.toml BENCH --corner tt` on the committed sources. The other corners are in the CI run of
+`make corners`. Figures not met, not measured or not built are listed in `signoff/pending`.
+
+| Row | Limit | Typical | Bench |
+|---|---|---|---|
+| Gain, 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 51.93 dB before the C2 trim, 52.01 dB in the thd run after it | ac, thd |
+| Gain over 12 mismatch samples | 51 to 53 dB | 51.92 to 51.94 dB (before the C2 trim) | ac |
+| Output offset, 12 mismatch samples | reported | -8.3 to 7.9 mV | ac |
+| Low cut-off, LFP mode, 3.0 and 3.6 V | 10 Hz or below | 2.33 and 2.43 Hz | ac |
+| High cut-off | 6.9 kHz or above | 10.3 kHz | ac |
+| Low cut-off, spike mode after the vtune search | 270 to 330 Hz | 300.8 Hz at vtune = 1.855 V | tune |
+| THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -67.2 dB | thd |
+| Input-referred noise, 10 Hz to 6.9 kHz | 5 uVrms or less (3.5 stretch) | 3.05 uVrms | noise |
+| Isolation from a neighbouring channel, 1 kHz | 60 dB or more | 82.0 dB | xtalk |
+| LNA phase margin, differential / common mode | 45 degrees or more | 88.3 / 64.3 degrees | lna_stb |
+| Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 degrees | stage2_stb |
+| Buffer phase margin, 10 pF | 45 degrees or more | 73.8 degrees | buffer_stb |
+
+The whole-circuit transients (whole_typ, whole, settle, power, startup) do not run yet: ngspice fails at
+the operating point or at the first time step of the complete top level. `signoff/pending` carries them,
+and `doc/failures.md` records what was tried.
+
+## Operation
+
+| Setting | Value |
+|---|---|
+| Supply vdd | 3.0 to 3.6 V |
+| Logic supply vddd | 1.08 to 1.32 V |
+| Temperature | 0 to 70 C |
+| vtune, LFP mode | 1.48 V, one value for every die |
+| vtune, spike mode | searched per die for a 300 Hz low cut-off (1.855 V at typical) |
+| clk | 10 MHz, sel sampled on the rising edge |
+
+Hold rst_n low for at least 250 ms after both supplies are up. Charging C1 at power-up moves the recording
+electrode's double layer, which settles through its 50 MOhm in about 50 ms, and an LNA released earlier
+sees that settling as an input drift. A selection is taken when two successive samples of sel agree. The
+output is parked at vcm_out for one clk period before the new channel connects, and the first agreed
+sample after reset is always taken.
+
+## Electrode model
+
+Every bench feeds every pad through this model (benches/electrode.inc). The tissue is held at vdd/2
+through a 1 kOhm ground electrode. The noise bench silences its resistors.
+
+| Part | Recording electrode | Reference electrode |
+|---|---|---|
+| Spreading resistance | 5 kOhm | 500 Ohm |
+| Double-layer capacitance | 1 nF | 100 nF |
+| Charge-transfer resistance | 50 MOhm | 1 MOhm |
+
+## Simulation notes
+
+ngspice finds no operating point for the floating LNA and stage-2 inputs while the reset switches are
+open. The small-signal benches therefore instantiate the channel with `op_aid=1`, which places a 1e21 H
+inductor across each C2 and C4. It fixes the DC point and conducts under 2e-18 S at 0.1 mHz, far below
+the pseudo-resistors and the DC elements, so it does not move the AC and noise figures. The cell's
+default (`op_aid=0`) carries no such element. The transient benches use KLU, because the sparse solver
+fails at the first time step of the analog core.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, the top level in akaspike.sp and akaspike_core.sp |
+| rtl/select_ctrl.sv | channel select sequencer, synthesised into sg13g2 standard cells by `make logic` |
+| benches/ | ngspice testbenches named as in the sign-off configuration |
+| akaspike/ | measurements (FFT, settling, channel identity, start-up) and the spike-mode vtune search |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, changes from the published channel, design failures |
