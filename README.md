@@ -40,24 +40,26 @@ reason.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim
-signoff/akaspike.toml BENCH --corner tt` on the committed sources. The other corners are in the CI run of
-`make corners`. Figures not met, not measured or not built are listed in `signoff/pending`.
+Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run
+signoff/akaspike.toml` on the committed sources (the same run that `make corners` and CI make). Figures not
+met, not measured or not built are listed in `signoff/pending`.
 
-| Row | Limit | Typical | Bench |
-|---|---|---|---|
-| Gain, 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 51.93 dB before the C2 trim, 52.01 dB in the thd run after it | ac, thd |
-| Gain over 12 mismatch samples | 51 to 53 dB | 51.92 to 51.94 dB (before the C2 trim) | ac |
-| Output offset, 12 mismatch samples | reported | -8.3 to 7.9 mV | ac |
-| Low cut-off, LFP mode, 3.0 and 3.6 V | 10 Hz or below | 2.33 and 2.43 Hz | ac |
-| High cut-off | 6.9 kHz or above | 10.3 kHz | ac |
-| Low cut-off, spike mode after the vtune search | 270 to 330 Hz | 300.8 Hz at vtune = 1.855 V | tune |
-| THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -67.2 dB | thd |
-| Input-referred noise, 10 Hz to 6.9 kHz | 5 uVrms or less (3.5 stretch) | 3.05 uVrms | noise |
-| Isolation from a neighbouring channel, 1 kHz | 60 dB or more | 82.0 dB | xtalk |
-| LNA phase margin, differential / common mode | 45 degrees or more | 88.3 / 64.3 degrees | lna_stb |
-| Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 degrees | stage2_stb |
-| Buffer phase margin, 10 pF | 45 degrees or more | 73.8 degrees | buffer_stb |
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Gain, 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 52.00 dB | 51.98 dB | 51.93 dB | ac |
+| Low cut-off, LFP mode (vtune = 1.48 V) | 10 Hz or below | 2.39 Hz | 2.41 Hz | 2.22 Hz | ac |
+| High cut-off | 6.9 kHz or above | 10.3 kHz | 8.49 kHz | 12.5 kHz | ac |
+| Low cut-off after the spike-mode vtune search | 270 to 330 Hz | 300.8 Hz (1.855 V) | 299.5 Hz (1.945 V) | 300.6 Hz (1.760 V) | tune |
+| THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -67.2 dB | -77.6 dB | -55.7 dB | thd |
+| Input-referred noise, 10 Hz to 6.9 kHz | 5 uVrms or less (3.5 stretch at tt) | 3.05 uVrms | 2.99 uVrms | 3.25 uVrms | noise |
+| Isolation from a neighbouring channel, 1 kHz | 60 dB or more | 82.0 dB | 81.1 dB | 83.0 dB | xtalk |
+| LNA phase margin, differential / common mode | 45 degrees or more | 88.3 / 64.3 | 87.7 / 66.7 | 89.1 / 61.4 | lna_stb |
+| Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 | 89.4 / 81.4 | 89.4 / 79.7 | stage2_stb |
+| Buffer phase margin, 10 pF | 45 degrees or more | 73.8 | 76.9 | 70.0 | buffer_stb |
+
+The mismatch rows (gain and output offset over 12 fixed seeds at each corner) are in the run's
+spec/table.md. The LFP-mode low cut-off is set by the second stage's bounded element (about 2.4 Hz); the
+LNA's own cut-off at vtune_lfp lies far below it.
 
 The whole-circuit transients (whole_typ, whole, settle, power, startup) do not run yet: ngspice fails at
 the operating point or at the first time step of the complete top level. `signoff/pending` carries them,
@@ -98,7 +100,9 @@ open. The small-signal benches therefore instantiate the channel with `op_aid=1`
 inductor across each C2 and C4. It fixes the DC point and conducts under 2e-18 S at 0.1 mHz, far below
 the pseudo-resistors and the DC elements, so it does not move the AC and noise figures. The cell's
 default (`op_aid=0`) carries no such element. The transient benches use KLU, because the sparse solver
-fails at the first time step of the analog core.
+fails at the first time step of the analog core. At the slow and fast corners the thd bench's operating
+point comes from ngspice's transient fallback (a note of the sign-off run), so those two THD figures start
+from a state that may not have settled fully.
 
 ## Layout of the repository
 

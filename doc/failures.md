@@ -65,3 +65,14 @@ Each entry names what failed, its cause and its fix. Figures come from schematic
 - Failed: every small-signal bench stopped with 'Transient op failed' or left the LNA inputs at 1.6 to 1.7 V, where the supply ramp of ngspice's transient operating point had coupled them. gmin stepping, source stepping, gshunt down to 1e-14 S, pivtol, vntol up to 1e-3, .nodeset and a DC sweep that opens the reset switches step by step all failed.
 - Cause: the LNA inputs and the stage-2 inputs connect to the rest of the circuit only through 1e-16 to 1e-12 S, which is below the resolution of the device currents in the Newton iterations. With the reset switches closed, the same circuit converges at once.
 - Fix: the channel cell takes op_aid=1 from the small-signal benches, which places a 1e21 H inductor across each C2 and C4. It fixes the DC point and conducts under 2e-18 S at 0.1 mHz. Inductors across internal nodes cannot be placed from the bench, because ngspice does not connect a top-level element to a node inside a subcircuit. Transient benches start with the reset switches closed and need no aid.
+
+### Whole top level: no operating point in the parked reset state
+- Failed: with the sparse solver, every transient of the analog core stops at its first time step ("timestep too small", a pad diode named as the device in trouble), although the operating point converges by gmin stepping. With KLU the transient runs, but the operating point converges only with a channel selected and park open; in the parked reset state that every logic bench starts from, Newton, gmin stepping, source stepping and the transient fallback all fail at tt and at slow. At 70 C the same decks run: settle gives 0.70 us at tt and 0.55 us at fast, and whole gives channels_ok = 4 at fast (full sign-off run).
+- Tried without success: gshunt from 1e-15 to 1e-13 S, gmin from 1e-13 to 1e-10 S, pivtol and pivrel, vntol up to 1e-3, abstol down to 1e-18, maxord 2, the trapezoidal method, gminsteps and srcsteps, .nodeset of the floating nodes, hv devices in place of the level shifters' 1.2 V inverters, and removing the wire loads, the pad resistors' reference electrode or the sine alter. The channel alone, the readout alone, and a channel with the readout on ideal references all run.
+- Cause: not found yet. The temperature dependence points at nodes whose only conductance is a pA-level leakage, which grows about a hundredfold at 70 C.
+- Fix: open. The rows stand in signoff/pending with their best figures.
+
+### Start-up transient does not finish
+- Failed: the supply-ramp transient (uic, 250 ms reset hold, 200 ms after release) did not finish within 30 minutes at any corner.
+- Cause: not found yet; the run starts from all nodes at zero with the supplies ramping.
+- Fix: open. The bench's time-out is 5 minutes so that CI stays short.
