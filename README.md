@@ -100,9 +100,9 @@ open. The small-signal benches therefore instantiate the channel with `op_aid=1`
 inductor across each C2 and C4. It fixes the DC point and conducts under 2e-18 S at 0.1 mHz, far below
 the pseudo-resistors and the DC elements, so it does not move the AC and noise figures. The cell's
 default (`op_aid=0`) carries no such element. The transient benches use KLU, because the sparse solver
-fails at the first time step of the analog core. At the slow and fast corners the thd bench's operating
-point comes from ngspice's transient fallback (a note of the sign-off run), so those two THD figures start
-from a state that may not have settled fully.
+fails at the first time step of the analog core. At tt and slow the thd bench's operating point comes from
+ngspice's transient fallback (a note of the sign-off run), so those two THD figures start from a state
+that may not have settled fully.
 
 ## Layout of the repository
 
