@@ -142,32 +142,29 @@ def whole_record(order, gain=400.0, leak=1e-3):
     return time, value, params
 
 
-def test_channels_ok_counts_right_selection(tmp_path, capsys):
-    time, value, params = whole_record([0, 1, 2, 3])
+def run_whole_on(tmp_path, capsys, order, **options):
+    time, value, params = whole_record(order, **options)
     write_table(tmp_path / "whole.txt", {"time": time, "vout": value})
     write_params(tmp_path / "whole_params.txt", params)
     measure.run_whole(str(tmp_path))
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_channels_ok_counts_right_selection(tmp_path, capsys):
+    printed = run_whole_on(tmp_path, capsys, [0, 1, 2, 3])
     assert printed["channels_ok"] == "4"
     assert float(printed["slot2_spike_gain_db"]) == pytest.approx(20 * math.log10(400), abs=0.01)
     assert float(printed["slot2_isolation_db"]) == pytest.approx(60.0, abs=0.05)
 
 
 def test_channels_ok_fails_a_swapped_selection(tmp_path, capsys):
-    time, value, params = whole_record([0, 2, 1, 3])
-    write_table(tmp_path / "whole.txt", {"time": time, "vout": value})
-    write_params(tmp_path / "whole_params.txt", params)
-    measure.run_whole(str(tmp_path))
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_whole_on(tmp_path, capsys, [0, 2, 1, 3])
     assert printed["channels_ok"] == "2"
 
 
 def test_channels_ok_fails_half_gain(tmp_path, capsys):
-    time, value, params = whole_record([0, 1, 2, 3], gain=200.0)
-    write_table(tmp_path / "whole.txt", {"time": time, "vout": value})
-    write_params(tmp_path / "whole_params.txt", params)
-    measure.run_whole(str(tmp_path))
-    assert "channels_ok = 0" in capsys.readouterr().out
+    printed = run_whole_on(tmp_path, capsys, [0, 1, 2, 3], gain=200.0)
+    assert printed["channels_ok"] == "0"
 
 
 @pytest.mark.parametrize("leaks", [(1e-3, 2e-2), (2e-2, 1e-3)])
