@@ -69,7 +69,7 @@ Each entry names what failed, its cause and its fix. Figures come from schematic
 ### Whole top level: no operating point in the parked reset state
 - Failed: with the sparse solver, every transient of the analog core stops at its first time step ("timestep too small", a pad diode named as the device in trouble), although the operating point converges by gmin stepping. With KLU the transient runs, but the operating point converges only with a channel selected and park open; in the parked reset state that every logic bench starts from, Newton, gmin stepping, source stepping and the transient fallback all fail at tt and at slow. At 70 C the same decks run: settle gives 0.70 us at tt and 0.55 us at fast, and whole gives channels_ok = 4 at fast (full sign-off run).
 - Tried without success: gshunt from 1e-15 to 1e-13 S, gmin from 1e-13 to 1e-10 S, pivtol and pivrel, vntol up to 1e-3, abstol down to 1e-18, maxord 2, the trapezoidal method, gminsteps and srcsteps, .nodeset of the floating nodes, hv devices in place of the level shifters' 1.2 V inverters, and removing the wire loads, the pad resistors' reference electrode or the sine alter. The channel alone, the readout alone, and a channel with the readout on ideal references all run.
-- Cause: not found yet. With KLU, ngspice reports a singular matrix at the internal node of the two long rppd resistors of the vcm string in the bias cell (xbias.xr1, xbias.xr2). Splitting them into four segments moved the warning to a segment node and to a stage-2 folding device. The temperature dependence points at nodes whose only conductance is a pA-level leakage, which grows about a hundredfold at 70 C.
+- Cause: not found yet. With KLU, ngspice reports a singular matrix at the internal node of the two long rppd resistors of the vcm string in the bias cell (xbias.xr1, xbias.xr2). Splitting them into four segments moved the warning to a segment node and to a stage-2 folding device, and ideal resistors, or an ideal source on vcm_out, in their place did not let the parked operating point converge either (scratch, tt). The temperature dependence points at nodes whose only conductance is a pA-level leakage, which grows about a hundredfold at 70 C.
 - Fix: open. The rows stand in signoff/pending with their best figures.
 
 ### Start-up transient does not finish
