@@ -47,7 +47,9 @@ met, not measured or not built are listed in `signoff/pending`.
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Gain, 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 52.00 dB | 51.98 dB | 51.93 dB | ac |
-| Low cut-off, LFP mode (vtune = 1.48 V) | 10 Hz or below | 2.39 Hz | 2.41 Hz | 2.22 Hz | ac |
+| Gain over 12 mismatch samples | 51 to 53 dB | 51.89 to 52.01 dB over the three corners | | | ac |
+| Low cut-off, LFP mode (vtune = 1.48 V), corner supply | 10 Hz or below | 2.39 Hz | 2.41 Hz | 2.22 Hz | ac |
+| Low cut-off, LFP mode, at 3.0 V and 3.6 V | 10 Hz or below | 2.22 to 2.52 Hz over the three corners | | | ac |
 | High cut-off | 6.9 kHz or above | 10.3 kHz | 8.49 kHz | 12.5 kHz | ac |
 | Low cut-off after the spike-mode vtune search | 270 to 330 Hz | 300.8 Hz (1.855 V) | 299.5 Hz (1.945 V) | 300.6 Hz (1.760 V) | tune |
 | THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -67.2 dB | -77.6 dB | -55.7 dB | thd |
@@ -57,7 +59,7 @@ met, not measured or not built are listed in `signoff/pending`.
 | Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 | 89.4 / 81.4 | 89.4 / 79.7 | stage2_stb |
 | Buffer phase margin, 10 pF | 45 degrees or more | 73.8 | 76.9 | 70.0 | buffer_stb |
 
-The mismatch rows (gain and output offset over 12 fixed seeds at each corner) are in the run's
+The output offset over 12 fixed seeds is -8.3 to 7.9 mV at tt, and every mismatch row is in the run's
 spec/table.md. The LFP-mode low cut-off is set by the second stage's bounded element (about 2.4 Hz); the
 LNA's own cut-off at vtune_lfp lies far below it.
 
