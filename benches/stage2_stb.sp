@@ -44,9 +44,9 @@ X4n outp inn cap_cmim w=11.55u l=11.55u
 Xdp inp outn ga nb vdd vss dc_element
 Xdn inn outp ga nb vdd vss dc_element
 Xrnp inp rst outn vss sg13_hv_nmos w=1u l=0.5u
-Xrpp inp rst_b outn vdd sg13_hv_pmos w=2u l=0.5u
+Xrpp inp rst_b outn vdd sg13_hv_pmos w=0.5u l=0.5u
 Xrnn inn rst outp vss sg13_hv_nmos w=1u l=0.5u
-Xrpn inn rst_b outp vdd sg13_hv_pmos w=2u l=0.5u
+Xrpn inn rst_b outp vdd sg13_hv_pmos w=0.5u l=0.5u
 
 * OTA core with its CM sense on the network side of the probes
 Xota inp inn oap oan outp outn ib vcm vdds vss stage2_core

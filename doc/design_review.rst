@@ -23,8 +23,9 @@ item stands in the pending list of the sign-off configuration.
        230 mV, and the settle time reaches 1.9 to 2.5 us.
      - high
      - The shared node is kept small (the multiplexer sits beside the buffers, about 72 fF per side
-       in the schematic), each stage-2 output carries 1.2 pF of route, and stage 2 closes its loop
-       with a time constant of about 85 ns at tt and 81 ns at slow.
+       in a scratch schematic run of the readout), each stage-2 output carries 1.2 pF of route, and stage 2
+       closes its loop with a time constant of about 85 ns at tt and 81 ns at slow (scratch schematic
+       runs of the stage-2 loop).
      - settle bench, every corner at 0 C and 70 C, worst of a swap between channels 1 V apart and a
        step out of park
    * - R2
@@ -92,5 +93,5 @@ item stands in the pending list of the sign-off configuration.
      - medium
      - The bound of each limiting device copies a replica current, and a 1 mV threshold mismatch
        between the two limiters moves the bound by 2.4%. That shifts the output by about 9 mV at a
-       0.5 V peak (scratch, typical, 2 s transient with a 1 mV offset gave -7 mV heading for -8 mV).
+       0.5 V peak (scratch schematic run, typical, 2 s transient with a 1 mV offset gave -7 mV heading for -8 mV).
      - not built yet (seeded-mismatch THD case at 3.0 V)
