@@ -145,7 +145,7 @@ def slot_figures(time, value, params, slot):
     for channel in range(channels):
         for kind in ("spike", "lfp"):
             frequency = need(params, f"{kind}{channel}_hz")
-            amplitude = need(params, f"{kind}_amp")
+            amplitude = params.get(f"{kind}{channel}_amp", need(params, f"{kind}_amp"))
             gain = tone_amplitude(time, value, frequency, start, stop) / amplitude
             gain_db = 20 * math.log10(gain) if gain > 0 else -300.0
             if channel == slot:
@@ -206,25 +206,31 @@ def run_whole(folder):
 
 
 def run_startup(folder):
-    table = read_table(os.path.join(folder, "startup.txt"))
     params = read_params(os.path.join(folder, "startup_params.txt"))
-    time = column(table, "time")
 
-    # Reference current within 10% of its final value
-    current = column(table, "iref")
+    # Reference current within 10% of its final value after the ramp
+    ramp = read_table(os.path.join(folder, "startup_ramp.txt"))
+    time, current = column(ramp, "time"), column(ramp, "iref")
     final = current[-1]
-    outside = np.abs(current - final) > 0.1 * abs(final)
+    if not final > 0:
+        raise MeasureError(f"reference current {final} A at the end of the ramp record")
     ramp_end = need(params, "ramp_end")
-    after = time >= ramp_end
-    late = np.nonzero(outside & after)[0]
+    outside = np.abs(current - final) > 0.1 * final
+    late = np.nonzero(outside & (time >= ramp_end))[0]
+    if len(late) and late[-1] == len(time) - 1:
+        raise MeasureError("reference current still moving at the end of the ramp record")
     start = time[late[-1] + 1] - ramp_end if len(late) else 0.0
+    print(f"iref_ua = {final * 1e6:.4f}")
     print(f"start_us = {max(start, 0.0) * 1e6:.3f}")
 
     # Output within the band after release, to the end of the record
+    released = read_table(os.path.join(folder, "startup_release.txt"))
+    time, output = column(released, "time"), column(released, "vout")
     release = need(params, "release")
     band = need(params, "band")
-    output = column(table, "vout")
     span = time >= release
+    if not np.any(span):
+        raise MeasureError("release record ends before the release")
     bad = np.nonzero(np.abs(output[span]) > band)[0]
     times = time[span]
     if len(bad) and bad[-1] == len(times) - 1:

@@ -30,7 +30,11 @@ Rtune vtune_dac vtune 10k
 Rrst rst 0 1k
 Rrst_b rst_b vdd 1k
 Xbias ibl ibl1 ibl2 ibl3 ibs ibs1 ibs2 ibs3 ibd ibd1 ibd2 ibd3 ibr vcm_lna vcm_out vdd 0 bias
-Xchannel e0 ref_core vtune rst rst_b out_p out_n ibl ibs ibd vcm_lna vcm_out vdd 0 channel op_aid=1
+Xchannel e0 ref_core vtune rst rst_b out_p out_n ibl ibs ibd vcm_lna vcm_out vdd 0 channel
+Laidlp xchannel.lip xchannel.lon 1e21
+Laidln xchannel.lin xchannel.lop 1e21
+Laidsp xchannel.sip out_n 1e21
+Laidsn xchannel.sin out_p 1e21
 Cp out_p 0 1.3p
 Cn out_n 0 1.3p
 

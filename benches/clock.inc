@@ -1,17 +1,17 @@
 * Clock bursts
 * select_ctrl is static between selection changes, so the benches clock it only in bursts
 * of eight 10 MHz cycles. A free-running clock would cost a million time steps in a long record.
-* Bursts are stacked in series and the sum drives clk through 100 Ohm.
+*
+* Each 1 ns edge is S-shaped, the sum of four quarter-swing ramps 1/6 ns apart, as a driver's
+* edge is. The corners between the ramps are breakpoints, which hold the time step near 50 ps
+* while the flip-flops switch. With one straight 1 ns ramp the step grew to 0.4 ns mid-edge, Newton
+* failed there, and it never recovered on the smaller steps (see Design failures, Benches).
 
 .subckt clk_burst plus minus start=0
-V1 plus n1 pulse(0 {vddd} {start} 1n 1n 49n 1)
-V2 n1 n2 pulse(0 {vddd} {start+100n} 1n 1n 49n 1)
-V3 n2 n3 pulse(0 {vddd} {start+200n} 1n 1n 49n 1)
-V4 n3 n4 pulse(0 {vddd} {start+300n} 1n 1n 49n 1)
-V5 n4 n5 pulse(0 {vddd} {start+400n} 1n 1n 49n 1)
-V6 n5 n6 pulse(0 {vddd} {start+500n} 1n 1n 49n 1)
-V7 n6 n7 pulse(0 {vddd} {start+600n} 1n 1n 49n 1)
-V8 n7 minus pulse(0 {vddd} {start+700n} 1n 1n 49n 1)
+V1 plus n1 pulse(0 {vddd/4} {start} 0.5n 0.5n 49.5n 100n 8)
+V2 n1 n2 pulse(0 {vddd/4} {start+0.5n/3} 0.5n 0.5n 49.5n 100n 8)
+V3 n2 n3 pulse(0 {vddd/4} {start+1n/3} 0.5n 0.5n 49.5n 100n 8)
+V4 n3 minus pulse(0 {vddd/4} {start+0.5n} 0.5n 0.5n 49.5n 100n 8)
 .ends
 
 * logic inputs through their source impedance

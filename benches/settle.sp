@@ -31,7 +31,7 @@ Xburst2 m2 0 clk_burst start=749.85u
 
 Xdut e0 e1 e2 e3 ref out_p out_n vtune0 vtune1 vtune2 vtune3 sel0 sel1 clk rst_n vdd 0 vddd akaspike
 
-* KLU, because the sparse solver's pivoting fails at the first time step of the whole core
+* KLU, about 20% faster than the default sparse solver on the whole top level
 .option klu
 
 .control

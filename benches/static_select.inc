@@ -1,6 +1,6 @@
 * Static selection for AC and noise benches
 * These analyses cannot clock select_ctrl, so the readout's 1.2 V inputs are driven from
-* vddd through 1 kOhm. The bench sets on0 to on3 (1 selects that channel), op_aid, reset_hold
+* vddd through 1 kOhm. The bench sets on0 to on3 (1 selects that channel), reset_hold
 * and reset_release.
 
 Ven0 en0_drive 0 {vddd*on0}
@@ -17,4 +17,4 @@ Vrst rst_drive 0 pwl(0 {vddd*reset_hold} {reset_release} {vddd*reset_hold} {rese
 Rrst rst_drive rst_ch 1k noisy=0
 
 Xdut e0 e1 e2 e3 ref out_p out_n vtune0 vtune1 vtune2 vtune3 en0 en1 en2 en3 park rst_ch
-+ vdd 0 vddd akaspike_core op_aid={op_aid}
++ vdd 0 vddd akaspike_core

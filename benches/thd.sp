@@ -5,7 +5,7 @@ akaspike thd: 5 mVpp at 100 Hz, LFP mode
 .include modes.inc
 .param electrode_noisy=1 vtune={vtune_lfp}
 .param on0=1 on1=0 on2=0 on3=0
-.param op_aid=0 reset_hold=1 reset_release=5u
+.param reset_hold=1 reset_release=5u
 .include tissue.inc
 .include static_select.inc
 
@@ -17,7 +17,7 @@ Vs1 s1 tissue dc 0
 Vs2 s2 tissue dc 0
 Vs3 s3 tissue dc 0
 
-* KLU, because the sparse solver's pivoting fails at the first time step of the whole core
+* KLU, faster than the default sparse solver on a circuit of this size
 .option klu
 
 .control

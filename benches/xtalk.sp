@@ -5,9 +5,10 @@ akaspike xtalk: neighbours of channel 1 driven, channel 1 selected
 .include modes.inc
 .param electrode_noisy=1 vtune={vtune_lfp}
 .param on0=0 on1=1 on2=0 on3=0
-.param op_aid=1 reset_hold=0 reset_release=1
+.param reset_hold=0 reset_release=1
 .include tissue.inc
 .include static_select.inc
+.include op_aid.inc
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

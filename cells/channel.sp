@@ -6,7 +6,7 @@
 .include dc_element.sp
 .include dc_bias.sp
 
-.subckt channel e ref vtune rst rst_b out_p out_n ib_lna ib_s2 ib_dc vcm_lna vcm_out vdd vss op_aid=0
+.subckt channel e ref vtune rst rst_b out_p out_n ib_lna ib_s2 ib_dc vcm_lna vcm_out vdd vss
 
 * electrode pad
 * The reference pad and its pad_in are shared by the four channels, so ref arrives after them.
@@ -53,19 +53,6 @@ XTPN sin rst_b out_p vdd sg13_hv_pmos w=0.5u l=0.5u
 
 * stage 2
 XS sip sin out_p out_n ib_s2 vcm_out vdd vss stage2_ota
-
-* operating-point aid, benches only
-* ngspice finds no operating point for the floating LNA and stage-2 inputs once the reset
-* switches are open: their conductance to the rest of the circuit (1e-16 to 1e-12 S) is below
-* what the device currents resolve. A bench sets op_aid=1 to place a 1e21 H inductor across each
-* C2 and C4. It fixes the DC point and conducts under 2e-18 S at 0.1 mHz, far below the
-* pseudo-resistors and the DC elements. The default (0) leaves the cell without it.
-.if (op_aid > 0)
-LAP lip lon 1e21
-LAN lin lop 1e21
-LBP sip out_n 1e21
-LBN sin out_p 1e21
-.endif
 
 * wire loads
 XWIP lip vss cparasitic c=50f

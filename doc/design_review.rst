@@ -59,7 +59,7 @@ item stands in the pending list of the sign-off configuration.
      - Stage 2 takes seconds to reach its operating point after power-up through its pA element.
      - medium
      - rst_n closes reset switches across every C2 and C4, which set the floating nodes.
-     - startup bench
+     - startup bench (rst_n released from the parked reset state, output checked for 1.5 ms)
    * - R8
      - With sel held at the reset value through reset, channel 0 never reaches the output.
      - high
@@ -86,7 +86,9 @@ item stands in the pending list of the sign-off configuration.
        scale at the output in about 28 ms, after a short start-up record has passed.
      - high
      - rst_n is held low for at least 250 ms after both supplies are up (README, Operation).
-     - startup bench (250 ms hold, 200 ms checked after release), which does not run yet
+     - not built yet: a record of the electrode's double-layer settling after power-up (the startup
+       bench releases rst_n from the parked reset state's operating point, which stands for a hold
+       long enough)
    * - C3
      - Unequal bounds of the two DC elements shift the stage-2 outputs during a sustained LFP, because
        zero average current then needs an unequal duty. With bounds of 1.5:1 the shift is 0.15 V.

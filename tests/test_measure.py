@@ -167,6 +167,20 @@ def test_channels_ok_fails_half_gain(tmp_path, capsys):
     assert printed["channels_ok"] == "0"
 
 
+def test_channel_amplitude_overrides_the_common_one(tmp_path, capsys):
+    time, value, params = whole_record([0, 1, 2, 3])
+    inside = time < 0.04
+    # Channel 0's LFP tone at twice the common amplitude, as the deck states it
+    value[inside] += 400 * params["lfp_amp"] * np.sin(2 * np.pi * params["lfp0_hz"] * time[inside])
+    params["lfp0_amp"] = 2 * params["lfp_amp"]
+    write_table(tmp_path / "whole.txt", {"time": time, "vout": value})
+    write_params(tmp_path / "whole_params.txt", params)
+    measure.run_whole(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["slot0_lfp_gain_db"]) == pytest.approx(20 * math.log10(400), abs=0.01)
+    assert float(printed["slot1_lfp_gain_db"]) == pytest.approx(20 * math.log10(400), abs=0.01)
+
+
 @pytest.mark.parametrize("leaks", [(1e-3, 2e-2), (2e-2, 1e-3)])
 def test_isolation_takes_the_worst_neighbour(leaks):
     time, value, params = whole_record([0])
@@ -181,16 +195,51 @@ def test_isolation_takes_the_worst_neighbour(leaks):
 
 # Start-up
 
+def write_startup(folder, iref, vout, time_ramp, time_release):
+    write_table(folder / "startup_ramp.txt", {"time": time_ramp, "iref": iref})
+    write_table(folder / "startup_release.txt", {"time": time_release, "vout": vout})
+    write_params(folder / "startup_params.txt", {"ramp_end": 10e-6, "release": 1e-3, "band": 0.1})
+
+
 def test_startup_ready_time(tmp_path, capsys):
-    time = np.arange(0.0, 2e-3, 1e-6)
-    iref = np.where(time < 20e-6, 0.0, 2e-6 * (1 - np.exp(-(time - 20e-6) / 5e-6)))
-    vout = np.where(time < 1e-3, 0.0, 0.3 * np.exp(-(time - 1e-3) / 100e-6))
-    write_table(tmp_path / "startup.txt", {"time": time, "iref": iref, "vout": vout})
-    write_params(tmp_path / "startup_params.txt", {"ramp_end": 10e-6, "release": 1e-3, "band": 0.1})
+    time_ramp = np.arange(0.0, 300e-6, 0.1e-6)
+    iref = np.where(time_ramp < 20e-6, 0.0, 2e-6 * (1 - np.exp(-(time_ramp - 20e-6) / 5e-6)))
+    time_release = np.arange(0.0, 2e-3, 1e-6)
+    vout = np.where(time_release < 1e-3, 0.0, 0.3 * np.exp(-(time_release - 1e-3) / 100e-6))
+    write_startup(tmp_path, iref, vout, time_ramp, time_release)
     measure.run_startup(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["channel_ready_us"]) == pytest.approx(100 * math.log(3), abs=1.5)
     assert float(printed["start_us"]) == pytest.approx(10 + 5 * math.log(10), abs=1.5)
+
+
+def test_startup_negative_output_counts(tmp_path, capsys):
+    time_ramp = np.arange(0.0, 300e-6, 0.1e-6)
+    iref = np.full_like(time_ramp, 2e-6)
+    time_release = np.arange(0.0, 2e-3, 1e-6)
+    vout = np.where(time_release < 1e-3, 0.0, -0.3 * np.exp(-(time_release - 1e-3) / 100e-6))
+    write_startup(tmp_path, iref, vout, time_ramp, time_release)
+    measure.run_startup(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["channel_ready_us"]) == pytest.approx(100 * math.log(3), abs=1.5)
+    assert float(printed["start_us"]) == 0.0
+
+
+def test_startup_dead_reference_fails(tmp_path):
+    time_ramp = np.arange(0.0, 300e-6, 0.1e-6)
+    time_release = np.arange(0.0, 2e-3, 1e-6)
+    write_startup(tmp_path, np.zeros_like(time_ramp), np.zeros_like(time_release), time_ramp, time_release)
+    with pytest.raises(measure.MeasureError):
+        measure.run_startup(str(tmp_path))
+
+
+def test_startup_output_never_settles_fails(tmp_path):
+    time_ramp = np.arange(0.0, 300e-6, 0.1e-6)
+    time_release = np.arange(0.0, 2e-3, 1e-6)
+    vout = np.where(time_release < 1e-3, 0.0, 0.5)
+    write_startup(tmp_path, np.full_like(time_ramp, 2e-6), vout, time_ramp, time_release)
+    with pytest.raises(measure.MeasureError):
+        measure.run_startup(str(tmp_path))
 
 
 # Broken inputs

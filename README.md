@@ -52,20 +52,29 @@ met, not measured or not built are listed in `signoff/pending`.
 | Low cut-off, LFP mode, at 3.0 V and 3.6 V | 10 Hz or below | 2.22 to 2.52 Hz over the three corners | | | ac |
 | High cut-off | 6.9 kHz or above | 10.3 kHz | 8.49 kHz | 12.5 kHz | ac |
 | Low cut-off after the spike-mode vtune search | 270 to 330 Hz | 300.8 Hz (1.855 V) | 299.5 Hz (1.945 V) | 300.6 Hz (1.760 V) | tune |
-| THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -67.2 dB | -77.6 dB | -55.7 dB | thd |
+| THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -69.1 dB | -69.4 dB | -58.8 dB | thd |
 | Input-referred noise, 10 Hz to 6.9 kHz | 5 uVrms or less (3.5 stretch at tt) | 3.05 uVrms | 2.99 uVrms | 3.25 uVrms | noise |
 | Isolation from a neighbouring channel, 1 kHz | 60 dB or more | 82.0 dB | 81.1 dB | 83.0 dB | xtalk |
 | LNA phase margin, differential / common mode | 45 degrees or more | 88.3 / 64.3 | 87.7 / 66.7 | 89.1 / 61.4 | lna_stb |
 | Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 | 89.4 / 81.4 | 89.4 / 79.7 | stage2_stb |
 | Buffer phase margin, 10 pF | 45 degrees or more | 73.8 | 76.9 | 70.0 | buffer_stb |
+| Settling to 0.1% after a select change, worst of 0 C and 70 C | 2 us or less | 0.75 us | 1.86 us | 0.55 us | settle |
+| Total power, 3.3 V, 27 C | 1.6 mW or less | 1.008 mW | | | power |
+| Channels passing the multiplexer sweep (make typ, 40 ms slots) | 4 | 4 | | | whole_typ |
+| Channels passing the multiplexer sweep, 20 ms slots | 4 | 4 | 4 | 4 | whole |
+| Reference start-up after the supply ramp | 100 us or less | 0 us | 0 us | 0 us | startup |
+| Channel ready after rst_n is released | 1000 us or less | 0 us | 0 us | 0 us | startup |
 
 The output offset over 12 fixed seeds is -8.3 to 7.9 mV at tt, and every mismatch row is in the run's
 spec/table.md. The LFP-mode low cut-off is set by the second stage's bounded element (about 2.4 Hz); the
 LNA's own cut-off at vtune_lfp lies far below it.
 
-The whole-circuit transients (whole_typ, whole, settle, power, startup) do not run yet: ngspice fails at
-the operating point or at the first time step of the complete top level. `signoff/pending` carries them,
-and `doc/failures.md` records what was tried.
+In the multiplexer sweep every slot shows its own tones at 51.8 to 52.0 dB. Each slot's THD is -68 to
+-78 dB at tt and slow and -58 to -59 dB at fast, and the other channels' tones lie 49.5 to 80.8 dB below its
+own. The reference reaches its final current (1.69, 2.09 and 2.68 uA at slow, tt and fast) before the
+10 us supply ramp ends, so both start-up figures read 0 us. After rst_n is released the channel output never
+leaves the 100 mV band, and 1.5 ms later it sits 0.5 to 0.8 mV from zero. The whole_tone row (channel 0's LFP tone at 10 mVpp, tt) also passes with
+channels_ok = 4.
 
 ## Operation
 
@@ -98,13 +107,17 @@ through a 1 kOhm ground electrode. The noise bench silences its resistors.
 ## Simulation notes
 
 ngspice finds no operating point for the floating LNA and stage-2 inputs while the reset switches are
-open. The small-signal benches therefore instantiate the channel with `op_aid=1`, which places a 1e21 H
-inductor across each C2 and C4. It fixes the DC point and conducts under 2e-18 S at 0.1 mHz, far below
-the pseudo-resistors and the DC elements, so it does not move the AC and noise figures. The cell's
-default (`op_aid=0`) carries no such element. The transient benches use KLU, because the sparse solver
-fails at the first time step of the analog core. At tt and slow the thd bench's operating point comes from
-ngspice's transient fallback (a note of the sign-off run), so those two THD figures start from a state
-that may not have settled fully.
+open. The small-signal benches (ac, noise, xtalk and the tune search) therefore place a 1e21 H inductor
+across each C2 and C4 from the bench (benches/op_aid.inc), by the expanded node names. It fixes the DC
+point and conducts under 2e-18 S at 0.1 mHz, far below the pseudo-resistors and the DC elements, so it
+does not move the AC and noise figures. The cells carry no such element, and the transient benches start
+with the reset switches closed and need none.
+
+The clock bursts of the transient benches have S-shaped 1 ns edges made of four short ramps. Their
+corners hold ngspice's time step near 50 ps while the flip-flops switch. With a single straight ramp the
+solver could fail in the middle of an edge and not recover (see Design failures, Benches). The whole_tone bench
+repeats the multiplexer sweep with channel 0's LFP tone at 10 mVpp, the case that once stopped the solver, and keeps it in the sign-off run.
+The transient benches use KLU, which is faster than the default sparse solver on the whole top level.
 
 ## Layout of the repository
 

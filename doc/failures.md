@@ -64,15 +64,19 @@ Each entry names what failed, its cause and its fix. Figures come from schematic
 ### No operating point with the reset switches open
 - Failed: every small-signal bench stopped with 'Transient op failed' or left the LNA inputs at 1.6 to 1.7 V, where the supply ramp of ngspice's transient operating point had coupled them. gmin stepping, source stepping, gshunt down to 1e-14 S, pivtol, vntol up to 1e-3, .nodeset and a DC sweep that opens the reset switches step by step all failed.
 - Cause: the LNA inputs and the stage-2 inputs connect to the rest of the circuit only through 1e-16 to 1e-12 S, which is below the resolution of the device currents in the Newton iterations. With the reset switches closed, the same circuit converges at once.
-- Fix: the channel cell takes op_aid=1 from the small-signal benches, which places a 1e21 H inductor across each C2 and C4. It fixes the DC point and conducts under 2e-18 S at 0.1 mHz. Inductors across internal nodes cannot be placed from the bench, because ngspice does not connect a top-level element to a node inside a subcircuit. Transient benches start with the reset switches closed and need no aid.
+- Fix: the small-signal benches include benches/op_aid.inc, which places a 1e21 H inductor across each C2 and C4 by expanded node names (xdut.xch0.lip to xdut.xch0.lon, and xdut.xch0.sip to xdut.outn0, because a channel port takes its parent's name). It fixes the DC point and conducts under 2e-18 S at 0.1 mHz. The ac bench gives 52.00 dB, 2.39 Hz and 10.27 kHz at tt with it, as with the earlier in-cell aid. The transient benches start with the reset switches closed and carry no aid.
 
 ### Whole top level: no operating point in the parked reset state
-- Failed: with the sparse solver, every transient of the analog core stops at its first time step ("timestep too small", a pad diode named as the device in trouble), although the operating point converges by gmin stepping. With KLU the transient runs, but the operating point converges only with a channel selected and park open; in the parked reset state that every logic bench starts from, Newton, gmin stepping, source stepping and the transient fallback all fail at tt and at slow. At 70 C the same decks run: settle gives 0.70 us at tt and 0.55 us at fast, and whole gives channels_ok = 4 at fast (full sign-off run).
-- Tried without success: gshunt from 1e-15 to 1e-13 S, gmin from 1e-13 to 1e-10 S, pivtol and pivrel, vntol up to 1e-3, abstol down to 1e-18, maxord 2, the trapezoidal method, gminsteps and srcsteps, .nodeset of the floating nodes, hv devices in place of the level shifters' 1.2 V inverters, and removing the wire loads, the pad resistors' reference electrode or the sine alter. The channel alone, the readout alone, and a channel with the readout on ideal references all run.
-- Cause: not found yet. With KLU, ngspice reports a singular matrix at the internal node of the two long rppd resistors of the vcm string in the bias cell (xbias.xr1, xbias.xr2). Splitting them into four segments moved the warning to a segment node and to a stage-2 folding device, and ideal resistors, or an ideal source on vcm_out, in their place did not let the parked operating point converge either (scratch, tt). The temperature dependence points at nodes whose only conductance is a pA-level leakage, which grows about a hundredfold at 70 C.
-- Fix: open. The rows stand in signoff/pending with their best figures.
+- Failed: the whole-circuit transients (whole_typ, whole, settle, power, startup) found no operating point in the parked reset state at tt, at slow and at 0 C, and stopped at their first time step with the sparse solver. At 70 C they ran.
+- Cause: the first aid sat in the channel cell inside an `.if (op_aid > 0)` block. The sign-off command writes each bench's netlist from the cell files without honouring `.if`, so the four 1e21 H inductors of every channel were in every transient too. In the parked reset state the reset switches close each loop that an inductor spans, and an inductor is a short at DC, so the operating point had to balance a reset switch against an ideal short across C2 and C4.
+- Fix: the aid and the op_aid parameter are gone from the cell and sit in the small-signal benches only (above). The whole_typ deck's operating point now converges at tt, and its record gives channels_ok = 4 (`signoff sim signoff/akaspike.toml whole_typ --corner tt`).
+
+### Whole-circuit transient stops at a clock edge
+- Failed: with channel 0's LFP tone raised to 5 mV amplitude, whole_typ stopped at 650.3 ns with 'timestep too small', trouble with node clk (tt). The stock whole_typ ran with KLU but stopped at the same edge with the sparse solver, settle at 0 C stopped at 450.3 ns without KLU, and whole at fast stopped at 44 ms with either solver (scratch copies of each bench's run.sp).
+- Cause: every stop lies 0.3 ns into a rising clk edge. After the breakpoint at the start of the 1 ns ramp, ngspice took steps of 0.1 and 0.2 ns and then tried 0.4 ns while the flip-flops' clock inverters switched. Newton failed there and never recovered: 50 and 1000 iterations (itl4), vntol of 1e-5, gmin of 1e-15 and pivrel of 0.1 all failed at the same point down to steps of 1e-17 s. The reported node follows the netlist order (moving the clock sources made it the bias start-up node, then a level-shifter node), so no single node is at fault. The kit's MOS and rppd models are compiled Verilog-A (OSDI), which ngspice evaluates at the last Newton iterate, so after a failed step they restart from that failed iterate rather than from the last accepted time point. Any change to the time-step history (a 50 fF clock load, a 50 Ohm source, 2 ns edges, maxord 1, trtol 1, removing the pad diodes) let some of the cases pass and not others, which shows the failure is in the step history and not in one device.
+- Fix: each clock edge in benches/clock.inc is the sum of four quarter-swing ramps 1/6 ns apart, an S-shaped 1 ns edge. Its corners are breakpoints, which hold the step near 50 ps while the flip-flops switch, so the first Newton attempt at an edge does not fail. All four cases above ran past their former stops with the same tones (scratch), and whole_tone keeps the 10 mVpp case as a row of the sign-off run.
 
 ### Start-up transient does not finish
-- Failed: the supply-ramp transient (uic, 250 ms reset hold, 200 ms after release) did not finish within 30 minutes at any corner.
-- Cause: not found yet; the run starts from all nodes at zero with the supplies ramping.
-- Fix: open. The bench's time-out is 5 minutes so that CI stays short.
+- Failed: the supply-ramp transient (uic, 250 ms reset hold, 200 ms after release) did not finish within 30 minutes at any corner, and a 20 us ramp alone had not finished after 10 minutes with either solver.
+- Cause: the ground electrode held the tissue at a fixed vdd/2 while the supplies ramped from zero, so every pad's PMOS diode started 1.65 V forward and the reference electrode's 100 nF charged through the pads in the first time steps. The 450 ms record was also far longer than the start-up needs.
+- Fix: the tissue bias ramps with vdd, and the bench is split in two. A 300 us supply ramp with rst_n low shows the reference start-up, and a release of rst_n from the parked reset state's operating point, which stands for a reset held long enough, shows the channel becoming ready over 1.5 ms. The bench now runs in about 2 minutes at tt.
