@@ -114,7 +114,9 @@ def settling_time(time, value, start, band, final_from, final_to):
     """Time from start until the record last leaves final +- band.
 
     The final value is the mean over [final_from, final_to]. A record that ends outside the
-    band, or that is still outside at final_from, has not settled.
+    band, or that is still outside at final_from, has not settled. The last exit is placed by
+    linear interpolation between the simulator's time points, which grow to about 1 us once
+    the record is quiet.
     """
     keep = (time >= final_from) & (time <= final_to)
     if not np.any(keep):
@@ -130,7 +132,10 @@ def settling_time(time, value, start, band, final_from, final_to):
     times = time[span]
     if times[last] >= final_from:
         raise MeasureError(f"not settled within {band} by {final_from} s")
-    return float(times[last + 1] - start), final
+    error = np.abs(value[span] - final) - band
+    before, after = error[last], error[last + 1]
+    exit_time = times[last] + (times[last + 1] - times[last]) * before / (before - after)
+    return float(exit_time - start), final
 
 
 # Channel identity over a multiplexer sweep
@@ -186,6 +191,9 @@ def run_settle(folder):
         edge = need(params, f"edge{event}")
         settle, final = settling_time(time, value, edge, band, edge + need(params, "final_from"),
                                       edge + need(params, "final_to"))
+        expected = need(params, f"expect{event}")
+        if abs(final - expected) > need(params, "expect_tolerance"):
+            raise MeasureError(f"event {event} settles at {final:.4f} V, expected {expected} V")
         print(f"settle{event}_us = {settle * 1e6:.4f}")
         print(f"final{event}_v = {final:.4f}")
         worst = max(worst, settle)

@@ -10,9 +10,11 @@ akaspike settle: step out of park, then a swap between channels 1 V apart
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* channels 0 and 1 in antiphase, each 0.5 V differential at its peaks
-Vs0 s0 tissue dc 0 sin(0 1.25m 1k)
-Vs1 s1 tissue dc 0 sin(0 -1.25m 1k)
+* Channels 0 and 1 in antiphase, each 0.5 V differential at its peaks. At 100 Hz the channel
+* output moves by under 5 uV/us at a peak, so the record shows the readout's settling and not
+* the signal (at 1 kHz the pass band's phase put 0.3 mV/us of slope on the peaks).
+Vs0 s0 tissue dc 0 sin(0 1.25m 100)
+Vs1 s1 tissue dc 0 sin(0 -1.25m 100)
 Vs2 s2 tissue dc 0
 Vs3 s3 tissue dc 0
 
@@ -23,11 +25,11 @@ Vrst rst_n_drive 0 pwl(0 0 300n 0 301n {vddd})
 * logic stays parked until sel = 00 is sampled twice at the peak of channel 0 (step out of park).
 * At the next peak channel 0 sits at -0.5 V and channel 1 at +0.5 V (swap).
 Vsel0 sel0_drive 0 pwl(0 {vddd} 600n {vddd} 601n 0 700n 0 701n {vddd}
-+ 249.8u {vddd} 249.801u 0 749.8u 0 749.801u {vddd})
++ 2.4998m {vddd} 2.499801m 0 7.4998m 0 7.499801m {vddd})
 Vsel1 sel1_drive 0 0
 Xburst0 clk_drive m1 clk_burst start=50n
-Xburst1 m1 m2 clk_burst start=249.85u
-Xburst2 m2 0 clk_burst start=749.85u
+Xburst1 m1 m2 clk_burst start=2.49985m
+Xburst2 m2 0 clk_burst start=7.49985m
 
 Xdut e0 e1 e2 e3 ref out_p out_n vtune0 vtune1 vtune2 vtune3 sel0 sel1 clk rst_n vdd 0 vddd akaspike
 
@@ -38,14 +40,17 @@ Xdut e0 e1 e2 e3 ref out_p out_n vtune0 vtune1 vtune2 vtune3 sel0 sel1 clk rst_n
 set wr_singlescale
 set wr_vecnames
 save out_p out_n
-tran 2n 754.5u 0 1u
+tran 2n 7.5045m 0 1u
 let vout = v(out_p) - v(out_n)
 wrdata settle.txt vout
 
 * edges that first sample the new sel
 echo "events 2" > settle_params.txt
-echo "edge0 249.85e-6" >> settle_params.txt
-echo "edge1 749.85e-6" >> settle_params.txt
+echo "edge0 2.49985e-3" >> settle_params.txt
+echo "edge1 7.49985e-3" >> settle_params.txt
+echo "expect0 0.5" >> settle_params.txt
+echo "expect1 0.5" >> settle_params.txt
+echo "expect_tolerance 0.05" >> settle_params.txt
 echo "band 1e-3" >> settle_params.txt
 echo "final_from 3.5e-6" >> settle_params.txt
 echo "final_to 4.5e-6" >> settle_params.txt

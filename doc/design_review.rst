@@ -97,3 +97,61 @@ item stands in the pending list of the sign-off configuration.
        between the two limiters moves the bound by 2.4%. That shifts the output by about 9 mV at a
        0.5 V peak (scratch schematic run, typical, 2 s transient with a 1 mV offset gave -7 mV heading for -8 mV).
      - not built yet (seeded-mismatch THD case at 3.0 V)
+
+Benches and netlists
+--------------------
+
+A reading of the netlists that the sign-off command wrote for the first whole-circuit runs found the
+faults below in the benches rather than in the circuit. Each row names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The operating-point aid (four 1e21 H inductors per channel) sat in an ``.if`` block of the
+       channel cell. The sign-off netlists keep such blocks, so every transient carried it, and the
+       whole top level found no operating point at tt, at slow and at 0 C.
+     - high
+     - The aid is placed by the small-signal benches only, by expanded node names, and the cell carries
+       no aid and no parameter for it.
+     - ac (52.00 dB, 2.39 Hz, 10.27 kHz at tt, as before), and every whole-circuit bench of the full
+       sign-off run
+   * - B2
+     - Every transient figure (THD, settle, whole) had been measured with the inductors in the circuit.
+     - high
+     - Every transient row was measured again in one full sign-off run, and the README's table gives
+       those figures.
+     - full ``signoff run signoff/akaspike.toml``
+   * - B3
+     - The start-up bench simulated 450 ms of the whole circuit from all nodes at zero with the tissue
+       bias fixed at vdd/2, and it did not finish.
+     - high
+     - The tissue bias ramps with the supply. The bench shows the reference start-up on a 300 us supply
+       ramp and the channel becoming ready after rst_n is released from the parked reset state.
+     - startup bench at tt, slow and fast
+   * - B4
+     - whole_typ and power had no figure.
+     - high
+     - Fixed by B1 and B5.
+     - whole_typ (channels_ok = 4 at tt), power (1.008 mW from a transient at tt)
+   * - B5
+     - The whole-circuit transient stopped at a clock edge with 'timestep too small' when a tone was
+       changed (channel 0's LFP at 5 mV amplitude stopped whole_typ at 650 ns, whole at fast stopped
+       at 44 ms).
+     - high
+     - The clock bursts have S-shaped 1 ns edges whose corners hold the time step near 50 ps while the
+       flip-flops switch, so Newton does not fail in mid-edge (see Design failures, Benches).
+     - whole_tone (channel 0's LFP tone at 10 mVpp, tt) and whole at every corner
+   * - B6
+     - The settle bench fed 1 kHz tones. The pass band's phase put 0.3 mV/us of slope on the output
+       at the event, so a 1 mV band measured the signal's own motion, and the slow corner read 1.86 us.
+     - medium
+     - The settle bench feeds 100 Hz tones (under 5 uV/us at a peak), and the measurement interpolates
+       the last exit from the band between time points.
+     - settle bench, every corner at 0 C and 70 C

@@ -90,6 +90,16 @@ def test_settling_time_counts_from_the_given_edge():
     assert early - late == pytest.approx(0.5e-6, rel=0.01)
 
 
+def test_settling_time_between_coarse_points():
+    # Time points 0.25 us apart, as ngspice leaves them once the record is quiet
+    time = np.arange(0.0, 10e-6, 0.25e-6)
+    value = np.where(time < 1e-6, -0.5, 0.5 - 1.0 * np.exp(-(time - 1e-6) / 0.5e-6))
+    settle, _ = measure.settling_time(time, value, 1e-6, 1e-3, 8e-6, 9e-6)
+    exact = 0.5e-6 * math.log(1.0 / 1e-3)
+    assert settle == pytest.approx(exact, rel=0.03)
+    assert settle < exact + 0.1e-6
+
+
 def test_unsettled_record_fails():
     time, value = step_record(1e-6, 3e-6, -0.5, 0.5)
     with pytest.raises(measure.MeasureError):
@@ -109,11 +119,23 @@ def test_settle_reports_the_worse_event(tmp_path, taus, capsys):
     write_table(tmp_path / "settle.txt", {"time": time, "vout": value})
     write_params(tmp_path / "settle_params.txt", {
         "events": 2, "band": 1e-3, "edge0": edges[0], "edge1": edges[1],
+        "expect0": 0.5, "expect1": -0.5, "expect_tolerance": 0.05,
         "final_from": 7e-6, "final_to": 8.5e-6})
     measure.run_settle(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     expected = max(taus) * math.log(1.0 / 1e-3) * 1e6
     assert float(printed["settle_us"]) == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_fails_an_event_that_never_happened(tmp_path):
+    # The output stays parked at zero, which settles at once and must not pass
+    time = np.arange(0.0, 20e-6, 1e-9)
+    write_table(tmp_path / "settle.txt", {"time": time, "vout": np.zeros_like(time)})
+    write_params(tmp_path / "settle_params.txt", {
+        "events": 1, "band": 1e-3, "edge0": 2e-6, "expect0": 0.5, "expect_tolerance": 0.05,
+        "final_from": 7e-6, "final_to": 8.5e-6})
+    with pytest.raises(measure.MeasureError):
+        measure.run_settle(str(tmp_path))
 
 
 # Channel identity

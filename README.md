@@ -41,29 +41,30 @@ reason.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run
-signoff/akaspike.toml` on the committed sources (the same run that `make corners` and CI make). Figures not
-met, not measured or not built are listed in `signoff/pending`.
+signoff/akaspike.toml` on the committed sources (the same run that `make corners` and CI make), except
+the settle row, which comes from `signoff sim signoff/akaspike.toml settle --corner CORNER` after the
+bench moved to 100 Hz tones. Figures not met, not measured or not built are listed in `signoff/pending`.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Gain, 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 52.00 dB | 51.98 dB | 51.93 dB | ac |
-| Gain over 12 mismatch samples | 51 to 53 dB | 51.89 to 52.01 dB over the three corners | | | ac |
-| Low cut-off, LFP mode (vtune = 1.48 V), corner supply | 10 Hz or below | 2.39 Hz | 2.41 Hz | 2.22 Hz | ac |
-| Low cut-off, LFP mode, at 3.0 V and 3.6 V | 10 Hz or below | 2.22 to 2.52 Hz over the three corners | | | ac |
-| High cut-off | 6.9 kHz or above | 10.3 kHz | 8.49 kHz | 12.5 kHz | ac |
-| Low cut-off after the spike-mode vtune search | 270 to 330 Hz | 300.8 Hz (1.855 V) | 299.5 Hz (1.945 V) | 300.6 Hz (1.760 V) | tune |
-| THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -69.1 dB | -69.4 dB | -58.8 dB | thd |
-| Input-referred noise, 10 Hz to 6.9 kHz | 5 uVrms or less (3.5 stretch at tt) | 3.05 uVrms | 2.99 uVrms | 3.25 uVrms | noise |
-| Isolation from a neighbouring channel, 1 kHz | 60 dB or more | 82.0 dB | 81.1 dB | 83.0 dB | xtalk |
-| LNA phase margin, differential / common mode | 45 degrees or more | 88.3 / 64.3 | 87.7 / 66.7 | 89.1 / 61.4 | lna_stb |
-| Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 | 89.4 / 81.4 | 89.4 / 79.7 | stage2_stb |
-| Buffer phase margin, 10 pF | 45 degrees or more | 73.8 | 76.9 | 70.0 | buffer_stb |
-| Settling to 0.1% after a select change, worst of 0 C and 70 C | 2 us or less | 0.75 us | 1.86 us | 0.55 us | settle |
-| Total power, 3.3 V, 27 C | 1.6 mW or less | 1.008 mW | | | power |
-| Channels passing the multiplexer sweep (make typ, 40 ms slots) | 4 | 4 | | | whole_typ |
-| Channels passing the multiplexer sweep, 20 ms slots | 4 | 4 | 4 | 4 | whole |
-| Reference start-up after the supply ramp | 100 us or less | 0 us | 0 us | 0 us | startup |
-| Channel ready after rst_n is released | 1000 us or less | 0 us | 0 us | 0 us | startup |
+| Row | Limit | tt | slow | fast | Worst margin | Bench |
+|---|---|---|---|---|---|---|
+| Gain, 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 52.00 dB | 51.98 dB | 51.93 dB | 0.93 dB (fast) | ac |
+| Gain over 12 mismatch samples per corner | 51 to 53 dB | 51.98 to 52.01 dB | 51.96 to 51.99 dB | 51.89 to 51.94 dB | 0.89 dB (fast) | ac |
+| Low cut-off, LFP mode (vtune = 1.48 V), corner supply | 10 Hz or below | 2.39 Hz | 2.41 Hz | 2.22 Hz | 7.59 Hz (slow) | ac |
+| Low cut-off, LFP mode, at 3.0 V and 3.6 V | 10 Hz or below | 2.33, 2.43 Hz | 2.41, 2.52 Hz | 2.23, 2.22 Hz | 7.48 Hz (slow, 3.6 V) | ac |
+| High cut-off | 6.9 kHz or above | 10.3 kHz | 8.49 kHz | 12.5 kHz | 1.59 kHz (slow) | ac |
+| Low cut-off after the spike-mode vtune search | 270 to 330 Hz | 300.8 Hz (1.855 V) | 299.5 Hz (1.945 V) | 300.6 Hz (1.760 V) | 29.2 Hz (tt) | tune |
+| THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -69.1 dB | -69.4 dB | -58.8 dB | 8.8 dB (fast) | thd |
+| Input-referred noise, 10 Hz to 6.9 kHz | 5 uVrms or less (3.5 stretch at tt) | 3.05 uVrms | 2.99 uVrms | 3.25 uVrms | 1.75 uVrms (fast) | noise |
+| Isolation from a neighbouring channel, 1 kHz | 60 dB or more | 82.0 dB | 81.1 dB | 83.0 dB | 21.1 dB (slow) | xtalk |
+| Settling to 0.1% after a select change, worse of 0 C and 70 C | 2 us or less | 0.55 us | 0.59 us | 0.50 us | 1.41 us (slow) | settle |
+| Total power, 3.3 V, 27 C | 1.6 mW or less | 1.008 mW | | | 0.59 mW | power |
+| Channels passing the multiplexer sweep (make typ, 40 ms slots) | 4 | 4 | | | met | whole_typ |
+| Channels passing the multiplexer sweep, 20 ms slots | 4 | 4 | 4 | 4 | met | whole |
+| LNA phase margin, differential / common mode | 45 degrees or more | 88.3 / 64.3 | 87.7 / 66.7 | 89.1 / 61.4 | 16.4 degrees (fast, CM) | lna_stb |
+| Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 | 89.4 / 81.4 | 89.4 / 79.7 | 34.7 degrees (fast, CM) | stage2_stb |
+| Buffer phase margin, 10 pF | 45 degrees or more | 73.8 | 76.9 | 70.0 | 25.0 degrees (fast) | buffer_stb |
+| Reference start-up after the supply ramp | 100 us or less | 0 us | 0 us | 0 us | 100 us | startup |
+| Channel ready after rst_n is released | 1000 us or less | 0 us | 0 us | 0 us | 1000 us | startup |
 
 The output offset over 12 fixed seeds is -8.3 to 7.9 mV at tt, and every mismatch row is in the run's
 spec/table.md. The LFP-mode low cut-off is set by the second stage's bounded element (about 2.4 Hz); the
