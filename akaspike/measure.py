@@ -138,6 +138,52 @@ def settling_time(time, value, start, band, final_from, final_to):
     return float(exit_time - start), final
 
 
+# Offset over whole cycles
+
+def cycle_means(time, value, frequency, start, stop):
+    """Mean of each whole cycle of the tone from start, up to stop."""
+    period = 1.0 / frequency
+    count = int(math.floor((stop - start) / period + 1e-6))
+    if count < 1:
+        raise MeasureError(f"no whole cycle of {frequency} Hz between {start} and {stop} s")
+    means = []
+    for cycle in range(count):
+        _, part = window_slice(time, value, start + cycle * period, start + (cycle + 1) * period)
+        means.append(float(np.mean(part)))
+    return np.array(means)
+
+
+def drift_rate(means, frequency):
+    """Slope of the cycle means against time, per second."""
+    if len(means) < 2:
+        raise MeasureError("drift needs two cycles or more")
+    centres = (np.arange(len(means)) + 0.5) / frequency
+    return float(np.polyfit(centres, means, 1)[0])
+
+
+def worst_offset(means):
+    """The cycle mean farthest from zero, with its sign."""
+    if len(means) == 0:
+        raise MeasureError("no cycle means")
+    return float(means[int(np.argmax(np.abs(means)))])
+
+
+# Settling after power-up
+
+def power_up_settling(time, value, start, band, fraction, final_from, final_to):
+    """Settling times to an absolute band and to a fraction of the largest excursion.
+
+    Returns both times from start, the final value and the largest excursion from it, with sign.
+    """
+    absolute, final = settling_time(time, value, start, band, final_from, final_to)
+    deviation = value[time >= start] - final
+    excursion = float(deviation[int(np.argmax(np.abs(deviation)))])
+    if excursion == 0.0:
+        raise MeasureError("record never leaves its final value")
+    relative, _ = settling_time(time, value, start, fraction * abs(excursion), final_from, final_to)
+    return absolute, relative, final, excursion
+
+
 # Channel identity over a multiplexer sweep
 
 def slot_figures(time, value, params, slot):
@@ -177,7 +223,11 @@ def run_thd(folder):
     start, stop = need(params, "window_start"), need(params, "window_stop")
     result = thd_db(time, value, need(params, "fsig"), start, stop)
     gain = tone_amplitude(time, value, need(params, "fsig"), start, stop) / need(params, "amp")
+    means = cycle_means(time, value, need(params, "fsig"), start, stop)
     print(f"thd_gain_db = {20 * math.log10(gain):.3f}")
+    print(f"thd_offset_mv = {np.mean(means) * 1e3:.3f}")
+    if len(means) > 1:
+        print(f"thd_drift_mv_per_s = {drift_rate(means, need(params, 'fsig')) * 1e3:.2f}")
     print(f"thd_db = {result:.2f}")
 
 
@@ -248,7 +298,67 @@ def run_startup(folder):
     print(f"output_end_mv = {output[-1] * 1e3:.3f}")
 
 
-RUNS = {"thd": run_thd, "settle": run_settle, "whole": run_whole, "startup": run_startup}
+def run_reset_release(folder):
+    table = read_table(os.path.join(folder, "reset_release.txt"))
+    params = read_params(os.path.join(folder, "reset_release_params.txt"))
+    time, value = column(table, "time"), column(table, "vout")
+    frequency = need(params, "fsig")
+    period = 1.0 / frequency
+    release = need(params, "release")
+    ramp_start, ramp_stop = need(params, "ramp_start"), need(params, "ramp_stop")
+    start, stop = need(params, "window_start"), need(params, "window_stop")
+    if not release < ramp_start <= ramp_stop <= start < stop:
+        raise MeasureError("release, ramp and window are out of order")
+
+    # Output excursion and offset since release
+    after = time >= release
+    if not np.any(after):
+        raise MeasureError("record ends before the release")
+    means = cycle_means(time, value, frequency, release, stop)
+    print(f"peak_v = {np.max(np.abs(value[after])):.4f}")
+    print(f"offset_worst_mv = {worst_offset(means) * 1e3:.3f}")
+    print(f"offset_hold_mv = {cycle_means(time, value, frequency, ramp_start - period, ramp_start)[0] * 1e3:.3f}")
+    middle = 0.5 * (ramp_start + ramp_stop)
+    print(f"offset_ramp_mv = {cycle_means(time, value, frequency, middle, middle + period)[0] * 1e3:.3f}")
+
+    # Figures in the LFP setting after the ramp
+    window = cycle_means(time, value, frequency, start, stop)
+    gain = tone_amplitude(time, value, frequency, start, stop) / need(params, "amp")
+    print(f"gain_db = {20 * math.log10(gain):.3f}")
+    print(f"offset_mv = {np.mean(window) * 1e3:.3f}")
+    if len(window) > 1:
+        print(f"drift_mv_per_s = {drift_rate(window, frequency) * 1e3:.2f}")
+    print(f"thd_db = {thd_db(time, value, frequency, start, stop):.2f}")
+
+
+ELECTRODE_SIGNALS = ("vdl_rec", "vdl_ref", "vin")
+
+
+def run_electrode_settle(folder):
+    table = read_table(os.path.join(folder, "electrode_settle.txt"))
+    params = read_params(os.path.join(folder, "electrode_settle_params.txt"))
+    time = column(table, "time")
+    start = need(params, "ramp_end")
+    band, fraction = need(params, "band"), need(params, "fraction")
+    final_from, final_to = need(params, "final_from"), need(params, "final_to")
+    hold = 0.0
+    for name in ELECTRODE_SIGNALS:
+        absolute, relative, final, excursion = power_up_settling(
+            time, column(table, name), start, band, fraction, final_from, final_to)
+        print(f"{name}_step_mv = {excursion * 1e3:.4f}")
+        print(f"{name}_final_mv = {final * 1e3:.4f}")
+        print(f"{name}_band_ms = {absolute * 1e3:.2f}")
+        print(f"{name}_fraction_ms = {relative * 1e3:.2f}")
+        hold = max(hold, absolute)
+    print(f"hold_ms = {hold * 1e3:.2f}")
+
+    # The reset switches pin the LNA input, so it only shows that they hold
+    held = column(table, "vlna")[time >= start]
+    print(f"vlna_peak_uv = {np.max(np.abs(held)) * 1e6:.3f}")
+
+
+RUNS = {"thd": run_thd, "settle": run_settle, "whole": run_whole, "startup": run_startup,
+        "reset_release": run_reset_release, "electrode_settle": run_electrode_settle}
 
 
 def main(argv):

@@ -16,6 +16,7 @@ akaspike tune: channel low cut-off at vtune = {vtune:.6f} V
 .include {netlist}
 .include {root}/cells/bias.sp
 .include {root}/benches/electrode.inc
+.include {root}/cells/channel_wires.sp
 .option method=gear reltol=1e-4
 .param electrode_noisy=1
 
@@ -35,6 +36,8 @@ Laidlp xchannel.lip xchannel.lon 1e21
 Laidln xchannel.lin xchannel.lop 1e21
 Laidsp xchannel.sip out_n 1e21
 Laidsn xchannel.sin out_p 1e21
+Xwires xchannel.lip xchannel.lin xchannel.lop xchannel.lon xchannel.sip xchannel.sin e0 xchannel.ce
++ xchannel.xl.xcore.tail xchannel.xl.xcore.vbpc xchannel.xl.xcore.vbnc xchannel.xl.xcore.cmd 0 channel_wires
 Cp out_p 0 1.3p
 Cn out_n 0 1.3p
 

@@ -35,6 +35,16 @@ XWIN lin 0 cparasitic c=50f
 XWOP yop 0 cparasitic c=100f
 XWON yon 0 cparasitic c=100f
 
+* wire loads of the pads and the OTA, which the drawn channel carries in its extraction
+XWPE e 0 cparasitic c=50f
+XWCE ce 0 cparasitic c=20f
+XWPR ref 0 cparasitic c=50f
+XWCR cr 0 cparasitic c=20f
+XWT xl.tail 0 cparasitic c=50f
+XWBP xl.vbpc 0 cparasitic c=20f
+XWBN xl.vbnc 0 cparasitic c=20f
+XWCM xl.cmd 0 cparasitic c=10f
+
 * stage-2 input, C3 into its virtual ground
 VS2 s2in 0 1.8
 XC3P s2in yop cap_cmim w=36.5u l=36.5u

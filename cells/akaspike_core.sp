@@ -4,6 +4,7 @@
 .include channel.sp
 .include readout.sp
 .include bias.sp
+.include channel_wires.sp
 
 .subckt akaspike_core e0 e1 e2 e3 ref out_p out_n vtune0 vtune1 vtune2 vtune3
 + en0 en1 en2 en3 park rst_ch vdd vss vddd
@@ -22,7 +23,31 @@ Xreadout outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 en0 en1 en2 en3 park rs
 + out_p out_n rst_hv rst_hv_b ibr vcm_out vdd vss vddd readout
 
 * wire loads between blocks
+* The drawn channel carries its own wiring, so the routes between the blocks are estimated here:
+* the reference pad, each channel's output to the multiplexer and each tuning pin.
+Xw_refpad ref vss cparasitic c=50f
+Xw_refcore ref_core vss cparasitic c=20f
 Xw_ref ref_core vss cparasitic c=400f
+Xw_op0 outp0 vss cparasitic c=1.2p
+Xw_on0 outn0 vss cparasitic c=1.2p
+Xw_op1 outp1 vss cparasitic c=1.2p
+Xw_on1 outn1 vss cparasitic c=1.2p
+Xw_op2 outp2 vss cparasitic c=1.2p
+Xw_on2 outn2 vss cparasitic c=1.2p
+Xw_op3 outp3 vss cparasitic c=1.2p
+Xw_on3 outn3 vss cparasitic c=1.2p
+Xw_vt0 vtune0 vss cparasitic c=50f
+Xw_vt1 vtune1 vss cparasitic c=50f
+Xw_vt2 vtune2 vss cparasitic c=50f
+Xw_vt3 vtune3 vss cparasitic c=50f
+Xw_ch0 xch0.lip xch0.lin xch0.lop xch0.lon xch0.sip xch0.sin e0 xch0.ce
++ xch0.xl.xcore.tail xch0.xl.xcore.vbpc xch0.xl.xcore.vbnc xch0.xl.xcore.cmd vss channel_wires
+Xw_ch1 xch1.lip xch1.lin xch1.lop xch1.lon xch1.sip xch1.sin e1 xch1.ce
++ xch1.xl.xcore.tail xch1.xl.xcore.vbpc xch1.xl.xcore.vbnc xch1.xl.xcore.cmd vss channel_wires
+Xw_ch2 xch2.lip xch2.lin xch2.lop xch2.lon xch2.sip xch2.sin e2 xch2.ce
++ xch2.xl.xcore.tail xch2.xl.xcore.vbpc xch2.xl.xcore.vbnc xch2.xl.xcore.cmd vss channel_wires
+Xw_ch3 xch3.lip xch3.lin xch3.lop xch3.lon xch3.sip xch3.sin e3 xch3.ce
++ xch3.xl.xcore.tail xch3.xl.xcore.vbpc xch3.xl.xcore.vbnc xch3.xl.xcore.cmd vss channel_wires
 Xw_rst rst_hv vss cparasitic c=300f
 Xw_rstb rst_hv_b vss cparasitic c=300f
 Xw_vcml vcm_lna vss cparasitic c=300f

@@ -13,6 +13,9 @@
 XPE e ce vdd vss pad_in
 
 * LNA input capacitors, top plate on the floating input
+* The layout draws C1, C2, CL, C3 and C4 as unit arrays, which LVS merges into these plates.
+* Simulate the plates: several hundred parallel units, each with the kit's 55 mOhm plate
+* resistor, put a numerical drift of about 2 V/s on the stage-2 output in transient.
 XC1P lip ce cap_cmim w=97u l=97u                       $ 14.1 pF
 XC1N lin ref cap_cmim w=97u l=97u
 
@@ -54,14 +57,4 @@ XTPN sin rst_b out_p vdd sg13_hv_pmos w=0.5u l=0.5u
 * stage 2
 XS sip sin out_p out_n ib_s2 vcm_out vdd vss stage2_ota
 
-* wire loads
-XWIP lip vss cparasitic c=50f
-XWIN lin vss cparasitic c=50f
-XWOP lop vss cparasitic c=100f
-XWON lon vss cparasitic c=100f
-XWSP sip vss cparasitic c=30f
-XWSN sin vss cparasitic c=30f
-XWRP out_p vss cparasitic c=1.2p                       $ route to the multiplexer
-XWRN out_n vss cparasitic c=1.2p
-XWV vtune vss cparasitic c=50f
 .ends

@@ -49,10 +49,6 @@ XPK vbnc ib vdd vdd sg13_hv_pmos w=2u l=4u               $ 0.5 uA
 XNKT vbnc vbnc nk vss sg13_hv_nmos w=4u l=1u           $ cascode density
 XNKB nk nk vss vss sg13_hv_nmos w=20u l=1u ng=2        $ weak inversion, sets the load Vds
 
-XW1 tail vss cparasitic c=50f
-XW2 vbpc vss cparasitic c=20f
-XW3 vbnc vss cparasitic c=20f
-XW4 cmd vss cparasitic c=10f
 .ends
 
 .subckt lna_ota inp inn outp outn ib vcm vdd vss

@@ -8,6 +8,4 @@ XDP pad vdd dpantenna w=0.78u l=0.78u                  $ pad to vdd
 * series resistor
 XRS pad core vss rppd w=2u l=3.6u b=0                  $ about 500 Ohm, 0.25 uVrms of noise per pad
 
-XWP pad vss cparasitic c=50f
-XWC core vss cparasitic c=20f
 .ends

@@ -47,8 +47,10 @@ item stands in the pending list of the sign-off configuration.
    * - R5
      - The planted noise fault (input pair at a quarter of its area) stays under the noise limit.
      - high
-     - The fault cuts the input pair's length by 20, which must fail the noise row at every corner.
-     - not built yet (the planted faults)
+     - A length cut by 20 is not a legal size at L = 2 um, so the planted slip puts the finger width
+       (50 um) in the total-width field. Noise reads 6.60, 6.41 and 7.01 uVrms at tt, slow and fast
+       (scratch schematic runs), 1.4 uVrms or more over the limit.
+     - the lna_input_width fault (fails = spec:noise)
    * - R6
      - vtune = vdd leaves the LNA with 20 to 36 degrees of phase margin.
      - high
@@ -79,16 +81,16 @@ item stands in the pending list of the sign-off configuration.
      - The start sequence releases rst_n with vtune at its spike setting and then ramps vtune to
        vtune_lfp over about 1 s. The bounded stage-2 element limits the second stage's own share of
        the recovery to its slew of I0/C4, about 0.7 V/s at typical.
-     - not built yet (a slow-corner case released at the LFP peak, checking offset and THD)
+     - reset_release_offset row (slow, 200 ms ramp) and the 1 s record of ``make reset-release``
+       (1.8 mV of offset, -70.5 dB THD, schematic)
    * - C2
      - Charging C1 at power-up moves 6.3 pC through the recording electrode's 1 nF, which settles
        through 50 MOhm in about 50 ms. Released earlier, the LNA sees an input drift that reaches full
        scale at the output in about 28 ms, after a short start-up record has passed.
      - high
-     - rst_n is held low for at least 250 ms after both supplies are up (README, Operation).
-     - not built yet: a record of the electrode's double-layer settling after power-up (the startup
-       bench releases rst_n from the parked reset state's operating point, which stands for a hold
-       long enough)
+     - rst_n is held low for at least 400 ms after both supplies are up (README, Operation).
+     - ``make electrode-settle``: the pad input settles to 10 uV within 342 ms and each double layer
+       within 355 ms (schematic), so the hold was raised to 400 ms
    * - C3
      - Unequal bounds of the two DC elements shift the stage-2 outputs during a sustained LFP, because
        zero average current then needs an unequal duty. With bounds of 1.5:1 the shift is 0.15 V.
@@ -96,7 +98,7 @@ item stands in the pending list of the sign-off configuration.
      - The bound of each limiting device copies a replica current, and a 1 mV threshold mismatch
        between the two limiters moves the bound by 2.4%. That shifts the output by about 9 mV at a
        0.5 V peak (scratch schematic run, typical, 2 s transient with a 1 mV offset gave -7 mV heading for -8 mV).
-     - not built yet (seeded-mismatch THD case at 3.0 V)
+     - thd_mismatch row (6 seeds at 3.0 V, slow and fast)
 
 Benches and netlists
 --------------------

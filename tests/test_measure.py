@@ -1,6 +1,7 @@
 """Measurement tests on records with known answers."""
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -8,6 +9,7 @@ import pytest
 from akaspike import measure
 
 STEP = 10e-6
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def sampled(duration, *tones):
@@ -287,3 +289,157 @@ def test_garbled_parameter_fails(tmp_path):
 def test_cli_returns_failure_on_missing_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure", "whole"]) == 1
+
+
+# Offset over whole cycles
+
+def test_cycle_means_follow_offset_and_drift():
+    time, value = sampled(0.05, (1.0, 100.0))
+    value = value + 0.02 - 0.4 * time
+    means = measure.cycle_means(time, value, 100.0, 0.01, 0.05)
+    centres = 0.01 + (np.arange(4) + 0.5) / 100.0
+    assert len(means) == 4
+    assert means == pytest.approx(0.02 - 0.4 * centres, abs=1e-5)
+    assert measure.drift_rate(means, 100.0) == pytest.approx(-0.4, rel=1e-4)
+
+
+def test_cycle_means_need_a_whole_cycle():
+    time, value = sampled(0.05, (1.0, 100.0))
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(time, value, 100.0, 0.01, 0.015)
+
+
+@pytest.mark.parametrize("means", [(0.003, -0.005), (-0.005, 0.003)])
+def test_worst_offset_keeps_sign_in_either_order(means):
+    assert measure.worst_offset(np.array(means)) == -0.005
+
+
+def test_thd_prints_window_offset_and_drift(tmp_path, capsys):
+    time, value = sampled(0.05, (1.0, 100.0), (0.001, 300.0))
+    value = value - 0.01 + 0.2 * time
+    write_table(tmp_path / "thd.txt", {"time": time, "vout": value})
+    write_params(tmp_path / "thd_params.txt", {"fsig": 100, "amp": 2.5e-3, "window_start": 0.01, "window_stop": 0.05})
+    measure.run_thd(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["thd_offset_mv"]) == pytest.approx(-10 + 0.2 * 30, abs=0.01)
+    assert float(printed["thd_drift_mv_per_s"]) == pytest.approx(200, abs=0.5)
+    assert float(printed["thd_db"]) == pytest.approx(-60, abs=0.01)
+
+
+# Reset release during an LFP
+
+RELEASE_PARAMS = {"fsig": 100, "amp": 2.5e-3, "release": 2.5e-3, "ramp_start": 0.05,
+                  "ramp_stop": 0.15, "window_start": 0.15, "window_stop": 0.2}
+
+
+def release_record(offset):
+    """A 1 V tone whose offset follows the given function of time, with -60 dB of HD3."""
+    time, value = sampled(0.2, (1.0, 100.0), (0.001, 300.0))
+    return time, value + offset(time)
+
+
+def run_release_on(tmp_path, capsys, time, value, params=RELEASE_PARAMS):
+    write_table(tmp_path / "reset_release.txt", {"time": time, "vout": value})
+    write_params(tmp_path / "reset_release_params.txt", params)
+    measure.run_reset_release(str(tmp_path))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_release_figures_of_a_decaying_offset(tmp_path, capsys):
+    time, value = release_record(lambda t: np.where(t < 2.5e-3, 0.0, -0.3 * np.exp(-(t - 2.5e-3) / 0.01)))
+    printed = run_release_on(tmp_path, capsys, time, value)
+    assert float(printed["thd_db"]) == pytest.approx(-60, abs=0.05)
+    assert float(printed["gain_db"]) == pytest.approx(20 * math.log10(400), abs=0.01)
+    assert float(printed["offset_worst_mv"]) == pytest.approx(-300 * (1 - math.exp(-1)), rel=0.01)
+    expected_hold = -300 * 0.01 * 100 * (math.exp(-(0.04 - 2.5e-3) / 0.01) - math.exp(-(0.05 - 2.5e-3) / 0.01))
+    assert float(printed["offset_hold_mv"]) == pytest.approx(expected_hold, rel=0.01)
+    assert abs(float(printed["offset_mv"])) < 0.01
+    assert float(printed["peak_v"]) == pytest.approx(np.max(np.abs(value[time >= 2.5e-3])), rel=1e-3)
+
+
+def test_release_offset_keeps_its_sign(tmp_path, capsys):
+    time, value = release_record(lambda t: np.where(t < 2.5e-3, 0.0, 0.05))
+    printed = run_release_on(tmp_path, capsys, time, value)
+    assert float(printed["offset_mv"]) == pytest.approx(50, abs=0.01)
+    assert float(printed["offset_ramp_mv"]) == pytest.approx(50, abs=0.01)
+    assert float(printed["offset_worst_mv"]) == pytest.approx(50, abs=0.01)
+
+
+def test_release_out_of_order_fails(tmp_path, capsys):
+    time, value = release_record(lambda t: 0.0 * t)
+    params = dict(RELEASE_PARAMS, window_start=0.1)
+    with pytest.raises(measure.MeasureError):
+        run_release_on(tmp_path, capsys, time, value, params)
+
+
+def test_release_missing_parameter_fails(tmp_path, capsys):
+    time, value = release_record(lambda t: 0.0 * t)
+    params = {name: number for name, number in RELEASE_PARAMS.items() if name != "ramp_stop"}
+    with pytest.raises(measure.MeasureError):
+        run_release_on(tmp_path, capsys, time, value, params)
+
+
+# Electrode settling after power-up
+
+def relaxation(time, start, initial, final, tau):
+    return np.where(time < start, 0.0, final + (initial - final) * np.exp(-(time - start) / tau))
+
+
+def test_power_up_settling_of_an_exponential():
+    time = np.arange(0.0, 0.6, 1e-4)
+    value = relaxation(time, 1e-4, 6.3e-3, 0.0, 0.05)
+    absolute, relative, final, excursion = measure.power_up_settling(
+        time, value, 1e-4, 10e-6, 0.01, 0.55, 0.6)
+    assert absolute == pytest.approx(0.05 * math.log(630), abs=1e-3)
+    assert relative == pytest.approx(0.05 * math.log(100), abs=2e-4)
+    assert final == pytest.approx(0.0, abs=1e-7)
+    assert excursion == pytest.approx(6.3e-3, rel=1e-3)
+
+
+def test_power_up_settling_of_a_negative_step_to_an_offset():
+    time = np.arange(0.0, 0.6, 1e-4)
+    value = relaxation(time, 1e-4, -1e-3, 2e-3, 0.025)
+    absolute, relative, final, excursion = measure.power_up_settling(
+        time, value, 1e-4, 10e-6, 0.01, 0.55, 0.6)
+    assert absolute == pytest.approx(0.025 * math.log(300), abs=2e-4)
+    assert relative == pytest.approx(0.025 * math.log(100), abs=2e-4)
+    assert final == pytest.approx(2e-3, rel=1e-4)
+    assert excursion == pytest.approx(-3e-3, rel=1e-3)
+
+
+def write_electrode(folder, taus):
+    time = np.arange(0.0, 0.6, 1e-4)
+    columns = {"time": time,
+               "vdl_rec": relaxation(time, 1e-4, 6.3e-3, 0.0, taus[0]),
+               "vdl_ref": relaxation(time, 1e-4, 0.25e-3, 0.0, taus[1]),
+               "vin": relaxation(time, 1e-4, -6.0e-3, 0.0, taus[0]),
+               "vlna": relaxation(time, 1e-4, 1e-6, 0.0, 1e-3)}
+    write_table(folder / "electrode_settle.txt", columns)
+    write_params(folder / "electrode_settle_params.txt", {
+        "ramp_end": 1e-4, "final_from": 0.55, "final_to": 0.6, "band": 1e-5, "fraction": 0.01})
+
+
+@pytest.mark.parametrize("taus", [(0.05, 0.025), (0.025, 0.05)])
+def test_hold_takes_the_later_electrode(tmp_path, capsys, taus):
+    write_electrode(tmp_path, taus)
+    measure.run_electrode_settle(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = max(taus[0] * math.log(630), taus[1] * math.log(25)) * 1e3
+    assert float(printed["hold_ms"]) == pytest.approx(expected, abs=1.0)
+    assert float(printed["vdl_rec_step_mv"]) == pytest.approx(6.3, rel=1e-3)
+    assert float(printed["vlna_peak_uv"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_electrode_still_moving_fails(tmp_path):
+    write_electrode(tmp_path, (0.2, 0.025))
+    with pytest.raises(measure.MeasureError):
+        measure.run_electrode_settle(str(tmp_path))
+
+
+def test_electrode_garbled_record_fails(tmp_path):
+    (tmp_path / "electrode_settle.txt").write_text(
+        (CASES / "electrode_settle_garbled.txt").read_text())
+    write_params(tmp_path / "electrode_settle_params.txt", {
+        "ramp_end": 10e-6, "final_from": 2e-4, "final_to": 4e-4, "band": 1e-5, "fraction": 0.01})
+    with pytest.raises(measure.MeasureError):
+        measure.run_electrode_settle(str(tmp_path))

@@ -80,3 +80,74 @@ Each entry names what failed, its cause and its fix. Figures come from schematic
 - Failed: the supply-ramp transient (uic, 250 ms reset hold, 200 ms after release) did not finish within 30 minutes at any corner, and a 20 us ramp alone had not finished after 10 minutes with either solver.
 - Cause: the ground electrode held the tissue at a fixed vdd/2 while the supplies ramped from zero, so every pad's PMOS diode started 1.65 V forward and the reference electrode's 100 nF charged through the pads in the first time steps. The 450 ms record was also far longer than the start-up needs.
 - Fix: the tissue bias ramps with vdd, and the bench is split in two. A 300 us supply ramp with rst_n low shows the reference start-up, and a release of rst_n from the parked reset state's operating point, which stands for a reset held long enough, shows the channel becoming ready over 1.5 ms. The bench now runs in about 2 minutes at tt.
+
+## Stability benches
+
+### Inverted common-mode loop read as a 260 degree margin
+- Failed: with the stage-2 CMFB error pair's inputs swapped, stage2_stb printed a common-mode phase margin of about +260 degrees, which passes a 45 degree limit.
+- Cause: the margin was computed as 180 degrees plus the phase at crossover with no wrap, and a loop that starts from positive feedback crosses over with its phase above zero.
+- Fix: the margins are folded into -180 to 180 degrees, and the same slip now reads about -100 degrees.
+
+### The stage-2 bench did not see the cell's own CMFB wiring
+- Failed: stage2_stb probed stage2_core with its sense pins wired in the bench, so a slip in the wrapper's sense wiring would not reach it.
+- Cause: the wrapper ties the sense pins to the outputs inside the cell, where no probe can break the loop.
+- Fix: the bench also runs the wrapper in an equal network, and takes its return ratio from its closed-loop output impedance against the probed core's. Its figures at tt, slow and fast equal the probed core's to 0.01 degree. Note that a symmetric sense slip (sense on the stage-2 inputs, or on one output) stays stable, with pm_cm near 80 to 89 degrees, so no phase-margin row catches it; it lowers the common-mode crossover from 0.68 to 0.069 MHz.
+
+## Capacitor units
+
+### Numerical drift from parallel capacitor units
+- Failed: once C1, C2, CL, C3 and C4 were written as the drawn arrays' units in parallel (82, 2, 48, 20 and 2 cap_cmim each), thd read -52.0 dB at tt and -52.7 dB at fast against -69.1 and -58.8 dB before, with the output drifting at 2.1 V/s at tt. The start-up bench no longer finished in 5 minutes, and electrode_settle stopped at a pad diode at slow.
+- Cause: every cap_cmim carries a 55 mOhm plate resistor, so the units add several hundred stiff nodes (time constants near 1e-14 s) around the floating LNA and stage-2 inputs. The integration error of so many parallel charges reaches the pA level that the DC element works at. The same thd deck with the single plates gave -69.06 dB and 17 mV/s at tt (scratch copy of the run.sp, nothing else changed).
+- Fix: the schematic keeps one plate per capacitor. LVS merges the drawn units into them and matches.
+
+## Channel layout
+
+### Latch-up spacing in the input pair (LU.a, 7 errors)
+- Cause: the 50 um input fingers and the 30 um cascodes were tied only from below.
+- Fix: 25 um input fingers, and a second well-tie strip above the gates of tall wells.
+
+### Well enclosure of the upper tie (NW.e1, 13 errors)
+- Cause: the upper tie sat 0.6 um from the well edge, and 0.62 um is needed under thick oxide.
+- Fix: the well edge moved out to 0.8 um.
+
+### LVS found no pad diodes
+- Cause: the row's thick oxide covered the dantenna and dpantenna, and Magic extracts a diode only outside thick oxide.
+- Fix: the thick oxide stops before the diodes.
+
+### LVS opens, 139 nets against 59
+- Cause: no Via3 where the Metal3 tracks met the Metal4 trunks.
+- Fix: Via3 added at every track-to-trunk crossing that joins one net.
+
+### LVS refused the schematic's wire loads
+- Cause: the channel, pad_in and lna_ota cells carried estimated wire loads (cparasitic), which a drawn cell cannot match.
+- Fix: the drawn cells lose them, and the routes between blocks (the reference pad, each channel's output route of 1.2 pF to the multiplexer, each tuning pin) are estimated in akaspike_core. The LNA stability bench, which builds its own network around the OTA, places the OTA's and pads' estimates itself.
+
+### Extracted gain 51.59 dB against 52.13 dB on the schematic
+- Cause: the lip and lin tracks and trunks ran beside lon and lop, which added 13 fF to C2 (lip to lon).
+- Fix: empty tracks around the inputs, the vss, vdd and reset trunks beside lip and lin, and the lop bus moved away from lin. The extracted channel gives 51.95 dB at tt in the ac bench; the rest of the loss is the plate fringe of the C2 and C4 units themselves.
+
+### Extracted channel drifts in the whole-circuit benches
+- Failed: with the extracted channel in the sign-off configuration, thd at fast read -31.2 dB (limit -50 dB) with the output drifting at about 42 V/s to 2.3 V differential, whole_typ gave channels_ok = 0 at tt, and settle found the wrong output levels at slow.
+- Tried: the DC element's nets first ran on long Metal4 trunks and Metal3 tracks beside each other and beside the outputs, with up to 30 fF between the two elements' replica gates (about 1 GOhm, 40 pA). They were moved into two rows of their own with short links and vss shield tracks, which brought every such coupling to about 1 fF or less (except 9 fF inside the bound transistor, from ga to its own well); thd at fast then read -33.0 dB. The same couplings placed on the schematic moved its THD by under 0.5 dB, and with every wiring capacitor deleted from the extraction thd still read -39.7 dB against -54.6 dB on the schematic, although both give the same operating point to 10 uV (scratch copies of the thd run at fast).
+- Cause: not confirmed. The extraction holds the drawn units as separate cap_cmim devices, so it carries the numerical drift of the capacitor units above, which is the first thing to remove in the next attempt. The schematic itself drifts at fast (about 1.3 V/s at the output in the 50 ms record), so the stage-2 loop is not at rest during the THD window there, and small differences between the netlists move the figure widely.
+- Fix: open. The benches simulate the schematic channel, which takes the drawn channel's estimated wire loads through its expanded node names (cells/channel_wires.sp), and the layout stays checked in its own configuration.
+
+
+
+## Start-up cases
+
+### Reset released with vtune at vtune_lfp
+- Failed: released at the peak of a 5 mVpp LFP at slow, the channel output sat -824 mV from zero 100 ms later (THD -62 dB).
+- Cause: C1 keeps the LFP's instantaneous value at release, and the LFP-mode cut-off clears it only over seconds.
+- Fix: the start sequence releases rst_n with vtune at the spike setting and ramps vtune to vtune_lfp over 1 s, which leaves 1.8 mV (schematic, cells of the first whole-circuit commit).
+
+### Fast vtune ramp
+- Failed: a 50 ms ramp left 96 mV of offset and a 200 ms ramp 17 mV.
+- Cause: the high-pass corner then crosses 100 Hz faster than its own time constant and freezes part of the tone.
+- Fix: a 1 s ramp.
+
+### Reset hold of 250 ms too short
+- Failed: the pad input needs 342 ms at fast, and a double layer 355 ms, to settle within 10 uV.
+- Cause: the reference electrode's 100 ms time constant (100 nF, 1 MOhm), and 130 to 390 pA of pad diode leakage through the electrodes.
+- Fix: rst_n is held 400 ms.
+
