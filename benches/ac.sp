@@ -10,10 +10,6 @@ akaspike ac: pads to buffer output, LFP mode
 .include static_select.inc
 .include op_aid.inc
 
-* KLU, because the default sparse solver's operating point fails for one of the fixed mismatch
-* seeds at tt (seed 11) while KLU converges; KLU breaks only .noise, which this deck does not run
-.option klu
-
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 

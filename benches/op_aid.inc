@@ -22,3 +22,15 @@ Laid3lp xdut.xch3.lip xdut.xch3.lon 1e21
 Laid3ln xdut.xch3.lin xdut.xch3.lop 1e21
 Laid3sp xdut.xch3.sip xdut.outn3 1e21
 Laid3sn xdut.xch3.sin xdut.outp3 1e21
+
+* Start the Newton iterations near the balance point of each channel, because one fixed mismatch
+* seed at tt lost the operating point from the default start. The values only seed the first
+* iteration.
+.nodeset v(xdut.xch0.lip)=1.2 v(xdut.xch0.lin)=1.2 v(xdut.xch0.lop)=1.2 v(xdut.xch0.lon)=1.2
+.nodeset v(xdut.xch0.sip)=1.85 v(xdut.xch0.sin)=1.85 v(xdut.outp0)=1.85 v(xdut.outn0)=1.85
+.nodeset v(xdut.xch1.lip)=1.2 v(xdut.xch1.lin)=1.2 v(xdut.xch1.lop)=1.2 v(xdut.xch1.lon)=1.2
+.nodeset v(xdut.xch1.sip)=1.85 v(xdut.xch1.sin)=1.85 v(xdut.outp1)=1.85 v(xdut.outn1)=1.85
+.nodeset v(xdut.xch2.lip)=1.2 v(xdut.xch2.lin)=1.2 v(xdut.xch2.lop)=1.2 v(xdut.xch2.lon)=1.2
+.nodeset v(xdut.xch2.sip)=1.85 v(xdut.xch2.sin)=1.85 v(xdut.outp2)=1.85 v(xdut.outn2)=1.85
+.nodeset v(xdut.xch3.lip)=1.2 v(xdut.xch3.lin)=1.2 v(xdut.xch3.lop)=1.2 v(xdut.xch3.lon)=1.2
+.nodeset v(xdut.xch3.sip)=1.85 v(xdut.xch3.sin)=1.85 v(xdut.outp3)=1.85 v(xdut.outn3)=1.85

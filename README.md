@@ -153,6 +153,7 @@ corners hold ngspice's time step near 50 ps while the flip-flops switch. With a 
 solver could fail in the middle of an edge and not recover (see Design failures, Benches). The whole_tone bench
 repeats the multiplexer sweep with channel 0's LFP tone at 10 mVpp, the case that once stopped the solver, and keeps it in the sign-off run.
 The transient benches use KLU, which is faster than the default sparse solver on the whole top level.
+The small-signal benches seed their operating point with .nodeset at each channel's balance point.
 
 ## Layout of the repository
 

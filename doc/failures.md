@@ -66,6 +66,11 @@ Each entry names what failed, its cause and its fix. Figures come from schematic
 - Cause: the LNA inputs and the stage-2 inputs connect to the rest of the circuit only through 1e-16 to 1e-12 S, which is below the resolution of the device currents in the Newton iterations. With the reset switches closed, the same circuit converges at once.
 - Fix: the small-signal benches include benches/op_aid.inc, which places a 1e21 H inductor across each C2 and C4 by expanded node names (xdut.xch0.lip to xdut.xch0.lon, and xdut.xch0.sip to xdut.outn0, because a channel port takes its parent's name). It fixes the DC point and conducts under 2e-18 S at 0.1 mHz. The ac bench gives 52.00 dB, 2.39 Hz and 10.27 kHz at tt with it, as with the earlier in-cell aid. The transient benches start with the reset switches closed and carry no aid.
 
+### Operating point lost for one mismatch seed
+- Failed: the ac bench stopped with 'Transient op failed' at tt for mismatch seed 11 (the CI run of the commit that drew the channel); the other 35 runs passed.
+- Cause: Newton started from the default guess with the aid inductors closing the floating loops. KLU kept that seed but lost eight others and the slow corner, so the solver was not the cause.
+- Fix: the small-signal benches seed the first iteration with .nodeset at each channel's balance point (1.2 V at the LNA nodes, 1.85 V at the stage-2 nodes). Seed 11, seed 3 and the slow corner then converge with the default solver (scratch copies of those runs).
+
 ### Whole top level: no operating point in the parked reset state
 - Failed: the whole-circuit transients (whole_typ, whole, settle, power, startup) found no operating point in the parked reset state at tt, at slow and at 0 C, and stopped at their first time step with the sparse solver. At 70 C they ran.
 - Cause: the first aid sat in the channel cell inside an `.if (op_aid > 0)` block. The sign-off command writes each bench's netlist from the cell files without honouring `.if`, so the four 1e21 H inductors of every channel were in every transient too. In the parked reset state the reset switches close each loop that an inductor spans, and an inductor is a short at DC, so the operating point had to balance a reset switch against an ideal short across C2 and C4.
