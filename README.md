@@ -40,10 +40,9 @@ reason.
 
 ## Results
 
-Every figure below comes from the schematic, from one `signoff run
-signoff/akaspike.toml` on the committed sources (the same run that `make corners` and CI make), except
-the settle row, which comes from `signoff sim signoff/akaspike.toml settle --corner CORNER` after the
-bench moved to 100 Hz tones. Figures not met, not measured or not built are listed in `signoff/pending`.
+Every figure below comes from the schematic, from the `signoff run signoff/akaspike.toml` that `.ci/run`
+made on a clean clone of the committed sources (the same run as `make corners`). Figures not met, not
+measured or not built are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Worst margin | Bench |
 |---|---|---|---|---|---|---|
@@ -52,7 +51,7 @@ bench moved to 100 Hz tones. Figures not met, not measured or not built are list
 | Low cut-off, LFP mode (vtune = 1.48 V), corner supply | 10 Hz or below | 2.39 Hz | 2.41 Hz | 2.22 Hz | 7.59 Hz (slow) | ac |
 | Low cut-off, LFP mode, at 3.0 V and 3.6 V | 10 Hz or below | 2.33, 2.43 Hz | 2.41, 2.52 Hz | 2.23, 2.22 Hz | 7.48 Hz (slow, 3.6 V) | ac |
 | High cut-off | 6.9 kHz or above | 10.3 kHz | 8.49 kHz | 12.5 kHz | 1.59 kHz (slow) | ac |
-| Low cut-off after the spike-mode vtune search | 270 to 330 Hz | 300.8 Hz (1.855 V) | 299.5 Hz (1.945 V) | 300.6 Hz (1.760 V) | 29.2 Hz (tt) | tune |
+| Low cut-off after the spike-mode vtune search | 270 to 330 Hz | 300.9 Hz | 299.6 Hz | 300.6 Hz | 29.1 Hz (tt) | tune |
 | THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -69.1 dB | -69.4 dB | -58.8 dB | 8.8 dB (fast) | thd |
 | Input-referred noise, 10 Hz to 6.9 kHz | 5 uVrms or less (3.5 stretch at tt) | 3.05 uVrms | 2.99 uVrms | 3.25 uVrms | 1.75 uVrms (fast) | noise |
 | Isolation from a neighbouring channel, 1 kHz | 60 dB or more | 82.0 dB | 81.1 dB | 83.0 dB | 21.1 dB (slow) | xtalk |
@@ -63,6 +62,8 @@ bench moved to 100 Hz tones. Figures not met, not measured or not built are list
 | LNA phase margin, differential / common mode | 45 degrees or more | 88.3 / 64.3 | 87.7 / 66.7 | 89.1 / 61.4 | 16.4 degrees (fast, CM) | lna_stb |
 | Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 | 89.4 / 81.4 | 89.4 / 79.7 | 34.7 degrees (fast, CM) | stage2_stb |
 | Buffer phase margin, 10 pF | 45 degrees or more | 73.8 | 76.9 | 70.0 | 25.0 degrees (fast) | buffer_stb |
+| THD over 6 mismatch seeds at 3.0 V | -50 dB or better | | -72.7 to -60.1 dB | -59.1 to -56.2 dB | 6.2 dB (fast) | thd |
+| Offset after reset release at an LFP peak, 200 ms vtune ramp | 100 mV or less | | 17.2 mV | | 82.8 mV | reset_release |
 | Reference start-up after the supply ramp | 100 us or less | 0 us | 0 us | 0 us | 100 us | startup |
 | Channel ready after rst_n is released | 1000 us or less | 0 us | 0 us | 0 us | 1000 us | startup |
 
