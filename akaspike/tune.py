@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+from akaspike.channel import placement
+
 TARGET_HZ = 300.0
 ITERATIONS = 14
 SWEEP_START_HZ = 0.1
@@ -14,32 +16,13 @@ DECK = """\
 akaspike tune: channel low cut-off at vtune = {vtune:.6f} V
 .include {header}
 .include {netlist}
-.include {root}/cells/bias.sp
-.include {root}/benches/electrode.inc
-.include {root}/cells/channel_wires.sp
 .option method=gear reltol=1e-4
-.param electrode_noisy=1
-
-Vdd vdd 0 {vdd}
-Xgnd tissue electrode_gnd
+{placement}
 Vs0 s0 tissue dc 0 ac 1
-Xe0 s0 e0 electrode_rec
-Xeref tissue ref electrode_ref
-Xpad_ref ref ref_core vdd 0 pad_in
 Vtune vtune_dac 0 {vtune}
 Rtune vtune_dac vtune 10k
 Rrst rst 0 1k
 Rrst_b rst_b vdd 1k
-Xbias ibl ibl1 ibl2 ibl3 ibs ibs1 ibs2 ibs3 ibd ibd1 ibd2 ibd3 ibr vcm_lna vcm_out vdd 0 bias
-Xchannel e0 ref_core vtune rst rst_b out_p out_n ibl ibs ibd vcm_lna vcm_out vdd 0 channel
-Laidlp xchannel.lip xchannel.lon 1e21
-Laidln xchannel.lin xchannel.lop 1e21
-Laidsp xchannel.sip out_n 1e21
-Laidsn xchannel.sin out_p 1e21
-Xwires xchannel.lip xchannel.lin xchannel.lop xchannel.lon xchannel.sip xchannel.sin e0 xchannel.ce
-+ xchannel.xl.xcore.tail xchannel.xl.xcore.vbpc xchannel.xl.xcore.vbnc xchannel.xl.xcore.cmd 0 channel_wires
-Cp out_p 0 1.3p
-Cn out_n 0 1.3p
 
 .control
 save out_p out_n
@@ -48,6 +31,8 @@ let gain = vdb(out_p, out_n)
 meas ac gain_db find gain at=5k
 let edge = gain_db - 3
 meas ac fl_hz when gain=$&edge rise=1
+set wr_singlescale
+wrdata response.txt gain
 .endc
 .end
 """
@@ -86,7 +71,7 @@ def simulate(vtune, env, root):
     deck = os.path.join(folder, "tune_run.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(vtune=vtune, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                                 root=root, vdd=env["SIGNOFF_VDD"], sweep_start=SWEEP_START_HZ))
+                                 placement=placement(env["SIGNOFF_NETLIST"], root), sweep_start=SWEEP_START_HZ))
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(folder, "tune_run.log"), "a") as log:
@@ -114,9 +99,14 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     try:
         vtune, cutoff = search(lambda v: simulate(v, env, root), 0.0, vdd)
+
+        # Keep the response at the chosen setting for the datasheet
+        simulate(vtune, env, root)
     except TuneError as error:
         print(f"tune: {error}", file=sys.stderr)
         return 1
+    folder = env["SIGNOFF_DIR"]
+    os.replace(os.path.join(folder, "response.txt"), os.path.join(folder, "spike_response.txt"))
     print(f"vtune_spike_v = {vtune:.5f}")
     print(f"fl_spike_hz = {cutoff:.3f}")
     return 0

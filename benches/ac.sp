@@ -32,5 +32,9 @@ meas ac gain_db find gain at=1k
 let edge = gain_db - 3
 meas ac fl_hz when gain=$&edge rise=1
 meas ac fh_hz when gain=$&edge fall=last
+
+* keep the response for the datasheet
+set wr_singlescale
+wrdata ac_response.txt gain
 .endc
 .end

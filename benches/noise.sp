@@ -24,5 +24,10 @@ noise v(out_p, out_n) vs0 dec 50 10 6.9k
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
+
+* keep the input-referred spectrum for the datasheet
+setplot noise1
+set wr_singlescale
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

@@ -10,11 +10,13 @@ akaspike settle: step out of park, then a swap between channels 1 V apart
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* Channels 0 and 1 in antiphase, each 0.5 V differential at its peaks. At 100 Hz the channel
-* output moves by under 5 uV/us at a peak, so the record shows the readout's settling and not
-* the signal (at 1 kHz the pass band's phase put 0.3 mV/us of slope on the peaks).
-Vs0 s0 tissue dc 0 sin(0 1.25m 100)
-Vs1 s1 tissue dc 0 sin(0 -1.25m 100)
+* Channels 0 and 1 in antiphase, each 0.5 V differential or more at its peaks. 1.4 mV gives
+* 0.50 V at the lowest extracted gain (fast, 0 C) and 0.55 V at the highest, with the electrode's
+* loss. At 100 Hz the channel output moves by under 5 uV/us at a peak, so the record shows the
+* readout's settling and not the signal (at 1 kHz the pass band's phase put 0.3 mV/us of slope
+* on the peaks).
+Vs0 s0 tissue dc 0 sin(0 1.4m 100)
+Vs1 s1 tissue dc 0 sin(0 -1.4m 100)
 Vs2 s2 tissue dc 0
 Vs3 s3 tissue dc 0
 
@@ -48,8 +50,8 @@ wrdata settle.txt vout
 echo "events 2" > settle_params.txt
 echo "edge0 2.49985e-3" >> settle_params.txt
 echo "edge1 7.49985e-3" >> settle_params.txt
-echo "expect0 0.5" >> settle_params.txt
-echo "expect1 0.5" >> settle_params.txt
+echo "expect0 0.525" >> settle_params.txt
+echo "expect1 0.525" >> settle_params.txt
 echo "expect_tolerance 0.05" >> settle_params.txt
 echo "band 1e-3" >> settle_params.txt
 echo "final_from 3.5e-6" >> settle_params.txt

@@ -5,7 +5,10 @@ akaspike thd_long: 5 mVpp at 100 Hz, LFP mode, held until the DC elements balanc
 .include modes.inc
 .param electrode_noisy=1 vtune={vtune_lfp}
 .param on0=1 on1=0 on2=0 on3=0
-.param reset_hold=1 reset_release=5u
+* Hold the channel resets for half a tone period, so that the bias has settled (about 100 us
+* where the operating point falls back to a transient one) and C1 is released at a zero
+* crossing of the tone, whose instantaneous value it would otherwise keep as offset.
+.param reset_hold=1 reset_release=5m
 .param record=1.2
 .include tissue.inc
 .include static_select.inc

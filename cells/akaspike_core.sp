@@ -4,7 +4,6 @@
 .include channel.sp
 .include readout.sp
 .include bias.sp
-.include channel_wires.sp
 
 .subckt akaspike_core e0 e1 e2 e3 ref out_p out_n vtune0 vtune1 vtune2 vtune3
 + en0 en1 en2 en3 park rst_ch vdd vss vddd
@@ -40,14 +39,6 @@ Xw_vt0 vtune0 vss cparasitic c=50f
 Xw_vt1 vtune1 vss cparasitic c=50f
 Xw_vt2 vtune2 vss cparasitic c=50f
 Xw_vt3 vtune3 vss cparasitic c=50f
-Xw_ch0 xch0.lip xch0.lin xch0.lop xch0.lon xch0.sip xch0.sin e0 xch0.ce
-+ xch0.xl.xcore.tail xch0.xl.xcore.vbpc xch0.xl.xcore.vbnc xch0.xl.xcore.cmd vss channel_wires
-Xw_ch1 xch1.lip xch1.lin xch1.lop xch1.lon xch1.sip xch1.sin e1 xch1.ce
-+ xch1.xl.xcore.tail xch1.xl.xcore.vbpc xch1.xl.xcore.vbnc xch1.xl.xcore.cmd vss channel_wires
-Xw_ch2 xch2.lip xch2.lin xch2.lop xch2.lon xch2.sip xch2.sin e2 xch2.ce
-+ xch2.xl.xcore.tail xch2.xl.xcore.vbpc xch2.xl.xcore.vbnc xch2.xl.xcore.cmd vss channel_wires
-Xw_ch3 xch3.lip xch3.lin xch3.lop xch3.lon xch3.sip xch3.sin e3 xch3.ce
-+ xch3.xl.xcore.tail xch3.xl.xcore.vbpc xch3.xl.xcore.vbnc xch3.xl.xcore.cmd vss channel_wires
 Xw_rst rst_hv vss cparasitic c=300f
 Xw_rstb rst_hv_b vss cparasitic c=300f
 Xw_vcml vcm_lna vss cparasitic c=300f

@@ -157,3 +157,32 @@ faults below in the benches rather than in the circuit. Each row names the run t
      - The settle bench feeds 100 Hz tones (under 5 uV/us at a peak), and the measurement interpolates
        the last exit from the band between time points.
      - settle bench, every corner at 0 C and 70 C
+   * - B7
+     - With the extracted channel in the whole-circuit benches, the drawn capacitor units (386
+       cap_cmim, each with its 55 mOhm plate resistor) drifted every transient, and thd read -42 dB
+       at tt.
+     - high
+     - layout/reduce.py merges the units of each node pair into one plate of their total area, and
+       that netlist is the channel's extracted view.
+     - every bench that holds a channel, every corner
+   * - B8
+     - The TopMetal1 buses above the arrays ran lin beside sin and lop beside sip, so the two halves
+       of stage 2 saw different LNA nets, and the extracted channel gave HD2 of -58.8 dB at tt.
+     - high
+     - Every bus has a vss bus on each side, and the input buses are in the order lop, lip, lin, sip,
+       sin. thd reads -69.5 dB at tt and -66.2 dB at fast on the extracted channel.
+     - thd and thd_mismatch rows
+   * - B9
+     - ngspice's default gmin of 1e-12 S pulled the DC element's inner node, which its pA bound cannot
+       hold, and stalled the operating point of three of six mismatch samples at fast, whose outputs
+       then sat 1.6 to 1.8 V from zero.
+     - high
+     - Every simulation runs with gmin at 1e-15 S, the kit's own floor in PSP. The thd benches also
+       hold the resets for half a tone period, so C1 is released at a zero crossing.
+     - thd_mismatch row, slow and fast
+   * - B10
+     - With the extracted channel's gain (51.6 to 51.7 dB) the settle bench's 1.25 mV tones gave 0.45 V
+       at fast and 0 C, so the swap was 0.9 V and the level check failed.
+     - medium
+     - The tones are 1.4 mV, which gives 0.50 to 0.55 V at every corner and a swap of 1 V or more.
+     - settle bench, every corner at 0 C and 70 C

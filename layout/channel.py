@@ -284,7 +284,7 @@ def cap_array(x0, y0, unit, columns, rows, top_nets, bottom_nets, special):
 # Place the three arrays side by side, with Metal3 buses below and TopMetal1 buses above
 def cap_band(y):
     south = ["ce", "ref", "lon", "lop", "out_n", "out_p", "vss"]
-    north = ["lip", "vss", "lin", "sin", "sip", "lop"]
+    north = ["lop", "vss", "lip", "vss", "lin", "vss", "sip", "vss", "sin", "vss"]
     bus_south = {net: y + 2.0 * number for number, net in enumerate(south)}
     array_y = y + 2.0 * len(south) + 2.0
 
@@ -309,7 +309,12 @@ def cap_band(y):
     lines_b, top_b_y = cap_array(x, array_y, 8.15, 4, 11, top_b, bottom_b, special_b)
     right = x + 6 * 10.35
 
-    bus_north = {net: max(top_a_y, top_l_y, top_b_y) + 2.0 + 4.0 * number for number, net in enumerate(north)}
+    # Shield every TopMetal1 bus with vss, so that the P and N inputs see the same neighbours
+    base = max(top_a_y, top_l_y, top_b_y) + 2.0
+    buses_north = [(net, base + 4.0 * number) for number, net in enumerate(north)]
+    bus_north = {}
+    for net, bus in buses_north:
+        bus_north.setdefault(net, bus)
 
     # Run each column line to its bus
     columns = {}
@@ -331,7 +336,7 @@ def cap_band(y):
     for net, bus in bus_south.items():
         box("m3", trunk_x[net] - 0.3, bus - 0.5, right, bus + 0.5)
         segments.setdefault(net, []).append(bus)
-    for net, bus in bus_north.items():
+    for net, bus in buses_north:
         stack_x = X_BLOCK + 1.5
         box("tm1", stack_x - 1.0, bus - 1.0, right, bus + 1.0)
         square("topvia1", stack_x, bus, 0.21)
@@ -341,7 +346,7 @@ def cap_band(y):
         square("via3", stack_x, bus, 0.095)
         box("m3", trunk_x[net] - 0.3, bus - 0.3, stack_x + 0.3, bus + 0.3)
         segments.setdefault(net, []).append(bus)
-    return max(bus_north.values()) + 4.0
+    return buses_north[-1][1] + 4.0
 
 
 # Devices, with nets named as in the schematic (l. for the LNA, s. for stage 2, dp. and dn. for the DC elements)

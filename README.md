@@ -29,10 +29,14 @@ make test    # Python environment, measurement tests (pytest)
 ```
 
 `make corners` runs every bench at every corner with the mismatch rows, and is what CI runs after the
-tests. `make layout`, `make model` and `make datasheet` are not built yet and stop with a message.
+tests and `make layout`. `make model` fits the noise and distortion model at typical and writes
+records/model.txt and records/model_noise.csv. `make datasheet` writes doc/datasheet.md and its plots
+from the runs of `make corners` and `make model`.
 
-The project needs these tools on the machine: ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. signoff
+The project needs these tools on the machine: ngspice 45, Yosys with read_slang, Icarus Verilog
+(iverilog and vvp), OpenROAD with the OpenROAD flow under `$FLOW_HOME`, KLayout (`klayout`, and
+`$PYTHON_EXE` naming a Python with the klayout module), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+with venv, and `signoff`, the sign-off command installed on this machine. signoff
 runs the benches at the corners and holds every figure to the specification. The last line of its run
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which lists every figure not met yet and every part not built yet, with its

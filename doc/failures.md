@@ -102,7 +102,7 @@ Each entry names what failed, its cause and its fix. Figures come from schematic
 
 ### Numerical drift from parallel capacitor units
 - Failed: once C1, C2, CL, C3 and C4 were written as the drawn arrays' units in parallel (82, 2, 48, 20 and 2 cap_cmim each), thd read -52.0 dB at tt and -52.7 dB at fast against -69.1 and -58.8 dB before, with the output drifting at 2.1 V/s at tt. The start-up bench no longer finished in 5 minutes, and electrode_settle stopped at a pad diode at slow.
-- Cause: every cap_cmim carries a 55 mOhm plate resistor, so the units add several hundred stiff nodes (time constants near 1e-14 s) around the floating LNA and stage-2 inputs. The integration error of so many parallel charges reaches the pA level that the DC element works at. The same thd deck with the single plates gave -69.06 dB and 17 mV/s at tt (scratch copy of the run.sp, nothing else changed).
+- Cause: every cap_cmim carries a 55 mOhm plate resistor, so 82 units in parallel put about 1,500 S beside nodes that the DC element holds at the pA level, and the solver's error on those currents walks the floating inputs. One instance with m=82 drifts the same way, so it is the parallel conductance and not the node count. The same thd deck with the single plates gave -69.06 dB and 17 mV/s at tt (scratch copy of the run.sp, nothing else changed).
 - Fix: the schematic keeps one plate per capacitor. LVS merges the drawn units into them and matches.
 
 ## Channel layout
@@ -132,12 +132,13 @@ Each entry names what failed, its cause and its fix. Figures come from schematic
 - Fix: empty tracks around the inputs, the vss, vdd and reset trunks beside lip and lin, and the lop bus moved away from lin. The extracted channel gives 51.95 dB at tt in the ac bench; the rest of the loss is the plate fringe of the C2 and C4 units themselves.
 
 ### Extracted channel drifts in the whole-circuit benches
-- Failed: with the extracted channel in the sign-off configuration, thd at fast read -31.2 dB (limit -50 dB) with the output drifting at about 42 V/s to 2.3 V differential, whole_typ gave channels_ok = 0 at tt, and settle found the wrong output levels at slow.
-- Tried: the DC element's nets first ran on long Metal4 trunks and Metal3 tracks beside each other and beside the outputs, with up to 30 fF between the two elements' replica gates (about 1 GOhm, 40 pA). They were moved into two rows of their own with short links and vss shield tracks, which brought every such coupling to about 1 fF or less (except 9 fF inside the bound transistor, from ga to its own well); thd at fast then read -33.0 dB. The same couplings placed on the schematic moved its THD by under 0.5 dB, and with every wiring capacitor deleted from the extraction thd still read -39.7 dB against -54.6 dB on the schematic, although both give the same operating point to 10 uV (scratch copies of the thd run at fast).
-- Cause: not confirmed. The extraction holds the drawn units as separate cap_cmim devices, so it carries the numerical drift of the capacitor units above, which is the first thing to remove in the next attempt. The schematic itself drifts at fast (about 1.3 V/s at the output in the 50 ms record), so the stage-2 loop is not at rest during the THD window there, and small differences between the netlists move the figure widely.
-- Fix: open. The benches simulate the schematic channel, which takes the drawn channel's estimated wire loads through its expanded node names (cells/channel_wires.sp), and the layout stays checked in its own configuration.
-
-
+- Failed: with the extracted channel in the sign-off configuration, thd at fast read -31.2 dB (limit -50 dB) with the output drifting at about 42 V/s to 2.3 V differential, whole_typ gave channels_ok = 0 at tt, and settle found the wrong output levels at slow. Shielding the DC element's nets (every coupling to them about 1 fF or less) gave -33.0 dB at fast.
+- Cause 1: the extraction holds the drawn capacitor units, 386 cap_cmim with the kit's 55 mOhm plate resistor each, which drift the transient as on the schematic (Capacitor units above). Written as one instance per capacitor with m, the extraction drifted just the same (thd -42.2 dB at tt, 2.7 V/s), because m divides the plate resistor as well. With one plate of equal area per capacitor and no wiring capacitance, thd at tt read -73.5 dB and the drift 20 mV/s (scratch copies of the thd run.sp at tt).
+- Fix 1: layout/reduce.py merges the units of each node pair of Magic's extraction into one plate of their total area and drops the shorted dummies, and that netlist is the channel's extracted view in signoff/akaspike.toml. The units' edge capacitance (about 1%, the same share for both capacitors of each ratio) goes with them, as in the schematic.
+- Cause 2: with the plates and the wiring, thd at tt read -58.8 dB, nearly all HD2. Taking out the wiring capacitors at sip and sin brought it to -71.5 dB, and of those the couplings to the LNA nets (lin to sin 24.1 fF, lop to sip 37.6 fF against lon to sin 14.2 fF) gave -68.8 dB alone. The TopMetal1 buses above the arrays ran lin beside sin and sin beside sip and lop, so each half of stage 2 saw different LNA nets.
+- Fix 2: every bus above the arrays has a vss bus on each side, and the input buses are in the order lop, lip, lin, sip, sin. lin to sin is now below 0.2 fF and lop to sip 13.7 fF against lon to sin 14.2 fF. thd reads -69.9 dB at tt and -65.6 dB at fast with the extracted channel (scratch runs of the thd bench).
+- Cause 3: in the seeded mismatch runs at 3.0 V, three of six samples at fast sat 1.6 to 1.8 V from zero (thd down to -26.7 dB). In those samples the operating point failed (gmin and source stepping) and fell back to a transient one, which started nb at 0.17 V against 0.32 V, and the channel resets opened 5 us later, before the bias had settled (about 100 us), so the floating inputs kept that start.
+- Fix 3: the thd benches hold the channel resets for 5 ms, half a period of the tone, so the bias settles first and C1 is released at a zero crossing. A 1 ms hold was tried first and left 0.5 V of offset, because C1 kept the tone's value at release (as in Reset released with vtune at vtune_lfp below).
 
 ## Start-up cases
 
