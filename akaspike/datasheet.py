@@ -144,8 +144,8 @@ def rows_table(rows, values):
             chosen = [entry for entry in entries if corner_of(entry["where"]) == corner]
             cells.append(figure_text(chosen) if chosen else "")
         bench = row["figure"].split(".")[0]
-        about = row.get("about", row["name"])
-        lines.append(f"| {row['name']}: {about} | {limit_text(row)} | {' | '.join(cells)} | {SOURCES.get(bench, bench)} |")
+        about = f"{row['name']}: {row['about']}" if row.get("about") else row["name"]
+        lines.append(f"| {about} | {limit_text(row)} | {' | '.join(cells)} | {SOURCES.get(bench, bench)} |")
     return "\n".join(lines), missing
 
 
@@ -334,7 +334,9 @@ setting and ramp vtune to the LFP setting (1.48 V) over 1 s.
 
 {rows_text}
 
-Ranges are over the rows' mismatch samples or conditions at that corner. The output offset, untrimmed,
+Ranges are over the rows' mismatch samples or conditions at that corner. The sign-off table calls
+every transistor figure "on the schematic", because the bias, readout and logic have no layout; the
+channels in those benches are the extracted channel. The output offset, untrimmed,
 is {offset_text(values)} over 12 fixed seeds (extracted channels).
 
 ## Model
@@ -363,7 +365,7 @@ model bench and the thd bench.
 
 ![step](datasheet_step.png)
 
-Output after the multiplexer steps out of park to a channel at 0.5 V, tt at 0 C (settle bench, extracted
+Output after the multiplexer steps out of park to a channel held near 0.5 V, tt at 0 C (settle bench, extracted
 channels).
 
 ![channel layout](channel_layout.png)

@@ -31,7 +31,8 @@ make test    # Python environment, measurement tests (pytest)
 `make corners` runs every bench at every corner with the mismatch rows, and is what CI runs after the
 tests and `make layout`. `make model` fits the noise and distortion model at typical and writes
 records/model.txt and records/model_noise.csv. `make datasheet` writes doc/datasheet.md and its plots
-from the runs of `make corners` and `make model`.
+(doc/datasheet_*.png, generated, committed with their generator akaspike/datasheet.py) from the runs
+of `make corners` and `make model`.
 
 The project needs these tools on the machine: ngspice 45, Yosys with read_slang, Icarus Verilog
 (iverilog and vvp), OpenROAD with the OpenROAD flow under `$FLOW_HOME`, KLayout (`klayout`, and
@@ -44,43 +45,52 @@ reason.
 
 ## Results
 
-Every figure below comes from the schematic, from the `signoff run signoff/akaspike.toml` that `.ci/run`
-made on a clean clone of the committed sources (the same run as `make corners`). Figures not met, not
-measured or not built are listed in `signoff/pending`.
+The figures below come from the `signoff run signoff/akaspike.toml` that `.ci/run` made on a clean clone
+of commit e79b9b2 (the same run as `make corners`), which ended `SIGNOFF PASS` with 30 of 30 rows and
+3 of 3 planted faults. Every bench that holds a channel simulates the drawn channel's extraction
+(extracted channel), with the bias, readout and logic as schematic. The stability benches build their
+networks around the schematic blocks. doc/datasheet.md gives every row with its source and the main
+curves, and doc/model.rst describes the model. Rows not built or not met would stand in `signoff/pending`.
 
-| Row | Limit | tt | slow | fast | Worst margin | Bench |
+| Row | Limit | tt | slow | fast | Worst margin | Bench, netlist |
 |---|---|---|---|---|---|---|
-| Gain, 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 52.00 dB | 51.98 dB | 51.93 dB | 0.93 dB (fast) | ac |
-| Gain over 12 mismatch samples per corner | 51 to 53 dB | 51.98 to 52.01 dB | 51.96 to 51.99 dB | 51.89 to 51.94 dB | 0.89 dB (fast) | ac |
-| Low cut-off, LFP mode (vtune = 1.48 V), corner supply | 10 Hz or below | 2.39 Hz | 2.41 Hz | 2.22 Hz | 7.59 Hz (slow) | ac |
-| Low cut-off, LFP mode, at 3.0 V and 3.6 V | 10 Hz or below | 2.33, 2.43 Hz | 2.41, 2.52 Hz | 2.23, 2.22 Hz | 7.48 Hz (slow, 3.6 V) | ac |
-| High cut-off | 6.9 kHz or above | 10.3 kHz | 8.49 kHz | 12.5 kHz | 1.59 kHz (slow) | ac |
-| Low cut-off after the spike-mode vtune search | 270 to 330 Hz | 300.9 Hz | 299.6 Hz | 300.6 Hz | 29.1 Hz (tt) | tune |
-| THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -69.1 dB | -69.4 dB | -58.8 dB | 8.8 dB (fast) | thd |
-| Input-referred noise, 10 Hz to 6.9 kHz | 5 uVrms or less (3.5 stretch at tt) | 3.05 uVrms | 2.99 uVrms | 3.25 uVrms | 1.75 uVrms (fast) | noise |
-| Isolation from a neighbouring channel, 1 kHz | 60 dB or more | 82.0 dB | 81.1 dB | 83.0 dB | 21.1 dB (slow) | xtalk |
-| Settling to 0.1% after a select change, worse of 0 C and 70 C | 2 us or less | 0.55 us | 0.59 us | 0.50 us | 1.41 us (slow) | settle |
-| Total power, 3.3 V, 27 C | 1.6 mW or less | 1.008 mW | | | 0.59 mW | power |
-| Channels passing the multiplexer sweep (make typ, 40 ms slots) | 4 | 4 | | | met | whole_typ |
-| Channels passing the multiplexer sweep, 20 ms slots | 4 | 4 | 4 | 4 | met | whole |
-| LNA phase margin, differential / common mode | 45 degrees or more | 88.3 / 64.3 | 87.7 / 66.7 | 89.1 / 61.4 | 16.4 degrees (fast, CM) | lna_stb |
-| Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 | 89.4 / 81.4 | 89.4 / 79.7 | 34.7 degrees (fast, CM) | stage2_stb |
-| Buffer phase margin, 10 pF | 45 degrees or more | 73.8 | 76.9 | 70.0 | 25.0 degrees (fast) | buffer_stb |
-| THD over 6 mismatch seeds at 3.0 V | -50 dB or better | | -72.7 to -60.1 dB | -59.1 to -56.2 dB | 6.2 dB (fast) | thd |
-| Offset after reset release at an LFP peak, 200 ms vtune ramp | 100 mV or less | | 17.2 mV | | 82.8 mV | reset_release |
-| Reference start-up after the supply ramp | 100 us or less | 0 us | 0 us | 0 us | 100 us | startup |
-| Channel ready after rst_n is released | 1000 us or less | 0 us | 0 us | 0 us | 1000 us | startup |
+| Gain, 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 51.71 dB | 51.72 dB | 51.64 dB | 0.64 dB (fast) | ac, extracted |
+| Gain over 12 mismatch samples per corner | 51 to 53 dB | 51.70 to 51.72 dB | 51.70 to 51.73 dB | 51.62 to 51.65 dB | 0.62 dB (fast) | ac, extracted |
+| Low cut-off, LFP mode (vtune = 1.48 V), corner supply | 10 Hz or below | 2.29 Hz | 2.34 Hz | 2.14 Hz | 7.66 Hz (slow) | ac, extracted |
+| Low cut-off, LFP mode, at 3.0 V and 3.6 V | 10 Hz or below | 2.25, 2.34 Hz | 2.34, 2.45 Hz | 2.16, 2.14 Hz | 7.55 Hz (slow, 3.6 V) | ac, extracted |
+| High cut-off | 6.9 kHz or above | 9.75 kHz | 8.10 kHz | 11.76 kHz | 1.20 kHz (slow) | ac, extracted |
+| Low cut-off after the spike-mode vtune search | 270 to 330 Hz | 299.7 Hz | 300.0 Hz | 300.3 Hz | 29.7 Hz (fast) | tune, extracted |
+| THD, 5 mVpp at 100 Hz, LFP mode | -50 dB or better | -69.5 dB | -74.7 dB | -66.2 dB | 16.2 dB (fast) | thd, extracted |
+| Input-referred noise, 10 Hz to 6.9 kHz | 5 uVrms or less (3.5 stretch at tt) | 3.11 uVrms | 3.05 uVrms | 3.31 uVrms | 1.69 uVrms (fast) | noise, extracted |
+| Isolation from a neighbouring channel, 1 kHz | 60 dB or more | 81.4 dB | 80.5 dB | 82.3 dB | 20.5 dB (slow) | xtalk, extracted |
+| Settling to 0.1% after a select change, worse of 0 C and 70 C | 2 us or less | 0.61 us | 0.65 us | 0.55 us | 1.35 us (slow) | settle, extracted |
+| Total power, 3.3 V, 27 C | 1.6 mW or less | 1.008 mW | | | 0.59 mW | power, extracted |
+| Channels passing the multiplexer sweep (make typ, 40 ms slots) | 4 | 4 | | | met | whole_typ, extracted |
+| Channels passing the multiplexer sweep, 20 ms slots | 4 | 4 | 4 | 4 | met | whole, extracted |
+| LNA phase margin, differential / common mode | 45 degrees or more | 88.3 / 64.3 | 87.7 / 66.7 | 89.1 / 61.4 | 16.4 degrees (fast, CM) | lna_stb, schematic |
+| Stage-2 phase margin, differential / common mode | 45 degrees or more | 89.4 / 81.0 | 89.4 / 81.4 | 89.4 / 79.7 | 34.7 degrees (fast, CM) | stage2_stb, schematic |
+| Buffer phase margin, 10 pF | 45 degrees or more | 73.8 | 76.9 | 70.0 | 25.0 degrees (fast) | buffer_stb, schematic |
+| Reference start-up after the supply ramp | 100 us or less | 0 us | 0 us | 0 us | 100 us | startup, extracted |
+| Channel ready after rst_n is released | 1000 us or less | 0 us | 0 us | 0 us | 1000 us | startup, extracted |
+| Model against transistors, integrated input noise | 10% or less | 1.71% | 2.03% | 0.68% | 7.97% (slow) | model |
+| Logic bench failures, reset-test unknowns | 0 | 0, 0 | | | met | logic, RTL in Icarus |
+| Setup / hold slack at 10 MHz, 5% derate | 0 ns or more | | 77.59 / 0.389 ns | 78.89 / 0.129 ns | 0.129 ns (fast hold) | flow, routed select_ctrl |
+| Detailed-route violations | 0 | 0 | | | met | flow, routed select_ctrl |
+| THD over 6 mismatch seeds at 3.0 V | -50 dB or better | | -78.8 to -53.8 dB | -64.2 to -55.7 dB | 3.8 dB (slow) | thd, extracted |
+| Offset after reset release at an LFP peak, 200 ms vtune ramp | 100 mV or less | | 25.3 mV | | 74.7 mV | reset_release, extracted |
+| Multiplexer sweep with channel 0's LFP at 10 mVpp | 4 | 4 | | | met | whole_tone, extracted |
 
-The output offset over 12 fixed seeds is -8.3 to 7.9 mV at tt, and every mismatch row is in the run's
-spec/table.md. The LFP-mode low cut-off is set by the second stage's bounded element (about 2.4 Hz); the
-LNA's own cut-off at vtune_lfp lies far below it.
+The sign-off table itself labels the transistor rows "on the schematic", because the bias, readout
+and logic have no layout. The output offset over 12 fixed seeds is -4.7 to 14.5 mV at tt. The LFP-mode
+low cut-off is set by the second stage's bounded element (about 2.3 Hz); the LNA's own cut-off at
+vtune_lfp lies far below it (3 mHz at tt, from the model bench). The flow's slow and fast corners are
+the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries.
 
-In the multiplexer sweep every slot shows its own tones at 51.8 to 52.0 dB. Each slot's THD is -68 to
--78 dB at tt and slow and -58 to -59 dB at fast, and the other channels' tones lie 49.5 to 81.2 dB below its
-own. The reference reaches its final current (1.69, 2.09 and 2.68 uA at slow, tt and fast) before the
-10 us supply ramp ends, so both start-up figures read 0 us. After rst_n is released the channel output never
-leaves the 100 mV band, and 1.5 ms later it sits 0.5 to 0.8 mV from zero. The whole_tone row (channel 0's LFP tone at 10 mVpp, tt) also passes with
-channels_ok = 4.
+In the make typ sweep every slot shows its own tones at 51.7 dB, with THD of -71.6 to -77.6 dB and the
+other channels' tones 71.7 to 77.4 dB below its own. The planted faults are each caught: the LNA input pair's
+width slip (noise 6.79 uVrms at tt on the extracted channel, model 6.84 uVrms), the stage-2 CMFB sense
+swap (stage-2 CM phase margin) and the dropped break before make (logic bench). The layout's own
+planted fault (substrate ties left out) is caught by the LU.b check in signoff/channel.toml.
 
 ## Channel layout
 
@@ -88,25 +98,26 @@ One channel, from its electrode pad to the stage-2 outputs, is drawn by `layout/
 kit's PCells, and `make layout` builds it, checks it and extracts it. C1 and C2 of both sides share one
 common-centroid cap_cmim array with dummies at its edges, C3 and C4 share another, and CL has its own.
 The LNA input pair is a common-centroid quad. The reference pad is shared by the four channels, so it
-stays in the top level. The cell is 400.7 um by 567.8 um.
+stays in the top level. The cell is 400.7 um by 583.8 um.
 
-The checks below come from `make layout` on the committed sources (the extracted layout).
+The checks below come from `make layout` in the clean-clone CI run of commit e79b9b2 (the extracted layout).
 
 | Check | Result |
 |---|---|
 | KLayout DRC (kit deck) | 0 errors |
 | LVS (Magic and netgen) | match, 98 devices after the capacitor units merge |
-| Extraction (capacitance) | 5.36 pF of wiring |
+| Extraction (capacitance) | 5.46 pF of wiring |
 | LU.b and wide-metal spacing (`layout/check_rules.py`) | no violation, farthest N+ area 11.2 um from a tie |
 | Channel noise, extracted channel alone (signoff/channel.toml) | 3.10, 3.04, 3.30 uVrms at tt, slow, fast |
 
-The whole-circuit benches of signoff/akaspike.toml still simulate the schematic channel, with the
-drawn channel's estimated wire loads, because its extraction drifts in those benches (thd reads
--33 dB at fast in `signoff sim signoff/akaspike.toml thd --corner fast` with the channel's layout key
-added, extracted layout). The schematic writes each capacitor as one plate, which LVS matches against the drawn
-units. `signoff/pending` carries that item, and the failure note under Design failures,
-Channel layout, gives what was tried. doc/channel_layout.png is generated by `make picture`
-(layout/picture.py) from the built layout.
+Every bench of signoff/akaspike.toml that holds a channel simulates this extraction. Magic extracts
+the capacitor arrays as their units (386 cap_cmim), and `layout/reduce.py` merges the units of each
+node pair into one plate of their total area before simulation, because hundreds of the kit's 55 mOhm
+plate resistors in parallel drift every transient (see Design failures, Capacitor units). `make
+extracted` (part of `make layout`, `make typ` and `make corners`) writes that netlist to
+build/layout/channel_reduced.spice. The LNA, stage-2 and buffer stability benches build their own
+networks around the schematic blocks, with estimated wire loads. doc/channel_layout.png is
+generated by `make picture` (layout/picture.py) from the built layout.
 
 ![channel layout](doc/channel_layout.png)
 
@@ -124,11 +135,13 @@ Channel layout, gives what was tried. doc/channel_layout.png is generated by `ma
 Hold rst_n low for at least 400 ms after both supplies are up. Charging C1 at power-up moves both
 electrode double layers, which settle through 50 MOhm (recording) and through 1 MOhm with 100 nF
 (reference), and the pad diodes' leakage moves the recording double layer's final value by 2.5 to 19.5
-mV. The pad input settles to 10 uV in 342 ms at the fast corner (`make electrode-settle`, schematic).
+mV. The pad input settles to 10 uV in 233, 237 and 343 ms at tt, slow and fast, and both double layers
+within 352 ms (`make electrode-settle`, records/electrode_settle.txt, extracted channel).
 
 Release rst_n with vtune at the spike setting, hold it there for about 50 ms, then ramp vtune to
 vtune_lfp over 1 s. Released at the peak of a 5 mVpp LFP at the slow corner, the channel then sits
-1.8 mV from zero with THD of -70.5 dB (`make reset-release`, schematic). With vtune already at vtune_lfp
+-24.8 mV from zero with THD of -74.1 dB (`make reset-release`, records/reset_release.txt, extracted
+channel). With vtune already at vtune_lfp
 at release it sits -0.82 V from zero and recovers only over seconds.
 
 A selection is taken when two successive samples of sel agree. The output is parked at vcm_out for one
@@ -161,13 +174,22 @@ repeats the multiplexer sweep with channel 0's LFP tone at 10 mVpp, the case tha
 The transient benches use KLU, which is faster than the default sparse solver on the whole top level.
 The small-signal benches seed their operating point with .nodeset at each channel's balance point.
 
+Every simulation runs with gmin at 1e-15 S (the `[spice]` options of the sign-off configurations).
+ngspice's default of 1e-12 S pulls the DC element's inner node, which its pA bound cannot hold, and
+stalled the operating point of some mismatch samples, whose outputs then sat over 1 V from zero. The
+thd benches hold the channel resets for 5 ms, half a period of the tone, so that C1 is released at a
+zero crossing.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, the top level in akaspike.sp and akaspike_core.sp |
 | rtl/select_ctrl.sv | channel select sequencer, synthesised into sg13g2 standard cells by `make logic` |
-| benches/ | ngspice testbenches named as in the sign-off configuration |
-| akaspike/ | measurements (FFT, settling, channel identity, start-up) and the spike-mode vtune search |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, changes from the published channel, design failures |
+| benches/ | ngspice testbenches named as in the sign-off configuration, and the select logic's Icarus benches (benches/logic/) |
+| akaspike/ | measurements, the spike-mode vtune search, the model (model.py), the logic and flow benches, the datasheet generator |
+| layout/ | the channel layout script, the capacitor-unit reduction of its extraction, the LU.b and wide-metal check |
+| scripts/ | synthesis for the whole-circuit benches, the OpenROAD flow settings (scripts/flow/), the crossings configuration |
+| records/ | records of make targets that CI does not run (generated) |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheet, model, design review, crossings, changes from the published channel, design failures |

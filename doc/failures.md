@@ -137,8 +137,19 @@ Each entry names what failed, its cause and its fix. Figures come from schematic
 - Fix 1: layout/reduce.py merges the units of each node pair of Magic's extraction into one plate of their total area and drops the shorted dummies, and that netlist is the channel's extracted view in signoff/akaspike.toml. The units' edge capacitance (about 1%, the same share for both capacitors of each ratio) goes with them, as in the schematic.
 - Cause 2: with the plates and the wiring, thd at tt read -58.8 dB, nearly all HD2. Taking out the wiring capacitors at sip and sin brought it to -71.5 dB, and of those the couplings to the LNA nets (lin to sin 24.1 fF, lop to sip 37.6 fF against lon to sin 14.2 fF) gave -68.8 dB alone. The TopMetal1 buses above the arrays ran lin beside sin and sin beside sip and lop, so each half of stage 2 saw different LNA nets.
 - Fix 2: every bus above the arrays has a vss bus on each side, and the input buses are in the order lop, lip, lin, sip, sin. lin to sin is now below 0.2 fF and lop to sip 13.7 fF against lon to sin 14.2 fF. thd reads -69.9 dB at tt and -65.6 dB at fast with the extracted channel (scratch runs of the thd bench).
-- Cause 3: in the seeded mismatch runs at 3.0 V, three of six samples at fast sat 1.6 to 1.8 V from zero (thd down to -26.7 dB). In those samples the operating point failed (gmin and source stepping) and fell back to a transient one, which started nb at 0.17 V against 0.32 V, and the channel resets opened 5 us later, before the bias had settled (about 100 us), so the floating inputs kept that start.
-- Fix 3: the thd benches hold the channel resets for 5 ms, half a period of the tone, so the bias settles first and C1 is released at a zero crossing. A 1 ms hold was tried first and left 0.5 V of offset, because C1 kept the tone's value at release (as in Reset released with vtune at vtune_lfp below).
+- Cause 3: in the seeded mismatch runs at 3.0 V, three of six samples at fast sat 1.6 to 1.8 V from zero (thd down to -26.7 dB). In those samples the operating point failed (gmin and source stepping) and fell back to a transient one, which started nb at 0.17 V against 0.32 V, and the resets opened 5 us later. Holding the resets for 5 ms cured one sample but not another, whose DC elements' inner nodes (xdp_mid, xdn_mid) sat near 0.5 V instead of at the stage-2 inputs (1.87 V) and stayed there. The same run with gmin at 1e-15 S in place of ngspice's default of 1e-12 S found its operating point directly, the inner nodes sat at the stage-2 inputs and the output 10 mV from zero (scratch copies of the run.sp at fast, seed 4). The default gmin, about 0.5 pA at 0.5 V, is of the order of the elements' bound currents at that sample, so it is taken as the cause. Where ngspice places gmin in the compiled MOS models was not traced.
+- Fix 3: every simulation runs with gmin at 1e-15 S, the kit's own floor in PSP, and the thd benches hold the channel resets for 5 ms, half a period of the tone, so that C1 is released at a zero crossing. A 1 ms hold was tried first and left 0.5 V of offset, because C1 kept the tone's value at release (as in Reset released with vtune at vtune_lfp below). The six samples then gave -64.2 to -55.7 dB at fast and -78.8 to -53.8 dB at slow.
+
+## Benches on the extracted channel
+
+### Settle level check at fast and 0 C
+- Failed: event 0 settled at 0.4494 V where 0.5 +- 0.05 V was expected.
+- Cause: the extracted channel's gain is 51.6 to 51.7 dB, so the 1.25 mV tones gave 0.45 to 0.49 V, and the swap between the channels was under the specified 1 V.
+- Fix: 1.4 mV tones, 0.50 to 0.55 V at every corner, with the expected level at 0.525 V.
+
+### Input-width fault refused on the extracted channel
+- Failed: the planted LNA input-width slip changed only the schematic, so signoff found the extraction no longer matched (50 um against 600 um) and spec:noise gave no value in the fault run.
+- Fix: the fault's patch makes the same slip in the layout's device table (25 um for 300 um per half), and the fault's build step extracts the patched layout again (make extracted). Its noise is 6.79 uVrms at tt.
 
 ## Start-up cases
 
