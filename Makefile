@@ -11,6 +11,7 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 LOGIC := build/logic/select_ctrl.sp
 GDS := build/layout/channel.gds
 EXTRACTED := build/layout/channel_reduced.spice
+CHANNEL_CELLS := cells/channel.sp cells/pad_in.sp cells/lna_ota.sp cells/stage2_ota.sp cells/dc_element.sp cells/dc_bias.sp
 
 .PHONY: all setup logic gds extracted typ corners test layout picture reset-release electrode-settle model datasheet clean
 
@@ -45,7 +46,7 @@ $(GDS): layout/channel.py
 # Magic's extraction of the channel, with its capacitor units merged into plates
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(GDS) cells/channel.sp layout/reduce.py
+$(EXTRACTED): $(GDS) $(CHANNEL_CELLS) layout/reduce.py
 	signoff extract signoff/channel.toml channel
 	$(HOST_PYTHON) layout/reduce.py build/extracted/channel.spice $@
 

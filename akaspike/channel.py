@@ -2,8 +2,6 @@
 
 import re
 
-NETS = ("lip", "lin", "lop", "lon", "sip", "sin")
-
 SURROUNDINGS = """\
 Vdd vdd 0 {vdd}
 Xgnd tissue electrode_gnd noisy=0
@@ -24,7 +22,6 @@ Laidln xchannel.lin xchannel.lop 1e21
 Laidsp xchannel.sip out_n 1e21
 Laidsn xchannel.sin out_p 1e21
 """
-
 
 
 def defines(text, name):
