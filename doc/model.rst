@@ -80,14 +80,15 @@ miss it.
 a2, a3, h2 and h3 are fitted by least squares from transients at 2.5, 5 and 10 mVpp and 100 Hz.
 Each record is 60 ms long with a 5 us step, starts with the reset switches closed for 5 us, and
 is measured over 20 ms to 60 ms (four cycles). On the extracted channel at tt, records of
-200 ms measured over their last 40 ms gave a THD within 1.5 dB of these.
+200 ms measured over their last 40 ms gave a THD within 1.5 dB of these (scratch runs of the
+bench's transient deck, made before the simulations took gmin at 1e-15 S).
 
 The dynamic range is the largest input whose THD stays at or below -50 dB, as RMS, over the
 integrated noise from 10 Hz to 6.9 kHz. The cubic holds only over the fitted inputs, so the
 search stops at 10 mVpp. Where the THD is still below -50 dB there, the record gives the range
 as a lower bound. Note that the output clips soon after, so the cubic must not be extended.
 On the schematic channel at tt, the transistors gave -51.2 dB THD at 14 mVpp and -36.1 dB at
-16 mVpp.
+16 mVpp (scratch runs of the same deck, before the gmin change).
 
 Running the model
 -----------------
@@ -191,5 +192,6 @@ between 2.5 and 10 mVpp, so the fit leaves a few dB of THD error at fast. The no
 is small at every corner.
 
 The planted fault that narrows the LNA input pair (tests/faults/lna_input_width.patch) was
-applied to a copy of the project and run on the schematic channel at tt. The model's input
-noise rose from 3.066 to 6.612 uVrms, against 3.039 and 6.596 uVrms from the transistors.
+applied to a copy of the project, extracted again, and the model bench run at tt
+(`signoff sim signoff/akaspike.toml model --corner tt`). The model's input noise rose from
+3.16 to 6.84 uVrms, against 3.11 and 6.79 uVrms from the extracted channel's transistors.
