@@ -85,7 +85,8 @@ SOURCES = {
     "power": "extracted channels", "whole_typ": "extracted channels", "whole": "extracted channels",
     "whole_tone": "extracted channels", "reset_release": "extracted channels",
     "startup": "extracted channels", "lna_stb": "schematic", "stage2_stb": "schematic",
-    "buffer_stb": "schematic", "model": "model", "logic": "RTL (Icarus)", "flow": "routed layout (OpenROAD)",
+    "buffer_stb": "schematic", "dc_hold": "extracted channel", "dc_element": "schematic DC element",
+    "model": "model", "logic": "RTL (Icarus)", "flow": "routed layout (OpenROAD)",
 }
 
 
@@ -132,7 +133,38 @@ def figure_text(entries):
     return f"{min(numbers):.4g} to {max(numbers):.4g}"
 
 
+def read_balanced_thd(path, corner):
+    """THD of one corner's nominal run in records/thd_balanced.txt (make thd-balanced)."""
+    with open(need_file(path)) as handle:
+        lines = [line.strip() for line in handle]
+    try:
+        start = lines.index(f"[{corner}]") + 1
+    except ValueError:
+        raise DatasheetError(f"{path}: no [{corner}] block") from None
+    for line in lines[start:]:
+        if line.startswith("["):
+            break
+        name, _, value = line.partition(" = ")
+        if name == "thd_db":
+            return float(value)
+    raise DatasheetError(f"{path}: no thd_db in [{corner}]")
+
+
+def row_notes():
+    """Conditions of a row that its limits entry leaves out, by row name."""
+    balanced = read_balanced_thd(os.path.join(RECORDS, "thd_balanced.txt"), "fast")
+    return {
+        "thd": "read 5 to 45 ms after rst_n is released with vtune already at vtune_lfp, before the stage-2 "
+               "DC loop has balanced. Where it has balanced (last four cycles of a 1.2 s record, make "
+               f"thd-balanced, extracted channel) the fast corner gives {balanced:.2f} dB",
+        "lna_pm_cm": "with the stage-2 input common mode held at a fixed voltage (lna_stb). In the channel only "
+                     "the stage-2 input pair and C4 hold that common mode, and the LNA common-mode loop has "
+                     "less than 45 deg of margin",
+    }
+
+
 def rows_table(rows, values):
+    notes = row_notes()
     lines = ["| Row | Limit | tt | slow | fast | Source |", "|---|---|---|---|---|---|"]
     missing = []
     for row in rows:
@@ -145,6 +177,8 @@ def rows_table(rows, values):
             cells.append(figure_text(chosen) if chosen else "")
         bench = row["figure"].split(".")[0]
         about = f"{row['name']}: {row['about']}" if row.get("about") else row["name"]
+        if row["name"] in notes:
+            about += (", " if row.get("about") else ": ") + notes[row["name"]]
         lines.append(f"| {about} | {limit_text(row)} | {' | '.join(cells)} | {SOURCES.get(bench, bench)} |")
     return "\n".join(lines), missing
 
@@ -286,6 +320,7 @@ def main(argv):
     global RUN
     if len(argv) > 1:
         RUN = argv[1]
+    source = argv[2] if len(argv) > 2 else f"the sign-off run in {RUN} (the run that `make corners` makes)"
     sys.path.insert(0, os.getcwd())
     from akaspike.model import Model
 
@@ -314,8 +349,8 @@ def main(argv):
 akaspike is a four-channel neural-probe recording front end for IHP SG13G2. Four electrode pads and a
 shared reference pad feed four capacitively coupled two-stage channels (C1/C2 x C3/C4 = 40 x 10) on the
 3.3 V sg13_hv devices, a differential 4:1 multiplexer picks one, and two unity-gain Miller buffers drive
-it into two 10 pF pads. The figures come from the sign-off run in {RUN} (the run that `make corners`
-makes) and from `make model`. Each row names its source: the extracted channel (the drawn channel's
+it into two 10 pF pads. The figures come from {source}
+and from `make model`. Each row names its source: the extracted channel (the drawn channel's
 extraction, with the bias, readout and logic as schematic), the schematic, the model, the RTL or the
 routed logic.
 

@@ -42,13 +42,16 @@ akaspike and its reason.
        recover within the 2 us settling budget from the charge that the multiplexer shares with it.
    * - Tuning
      - On-chip 5-bit Kelvin-divider DACs drive the pseudo-resistor gates (Section 3.4.3)
-     - One tuning pin per channel (vtune0 to vtune3), with an LFP setting and a per-die spike
-       setting. An on-chip tuning DAC is left to later work.
+     - One tuning pin per channel (vtune0 to vtune3), with one LFP setting for every die and a
+       spike setting that is searched at the supply and temperature of use and searched again when
+       either changes. An on-chip tuning DAC is left to later work.
    * - Common-mode levels
      - Set from the supplies
      - vcm_lna and vcm_out come from the bias reference as ratios of rppd resistors times a
-       PTAT voltage, because a common mode that followed vdd would move the pseudo-resistor's
-       cut-off by a factor of about 50 over the supply range.
+       PTAT voltage, because a common mode set by dividing vdd would move the pseudo-resistor's
+       cut-off by a factor of about 50 over the supply range. vcm_lna still moves a little with
+       vdd and temperature, and the pseudo-resistor's conductance is exponential in vtune -
+       vcm_lna, so the spike-mode cut-off at a held vtune still follows both.
    * - Reset
      - None
      - Reset switches across every C2 and C4, closed while rst_n is low, to clear an overload and

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 plan, and again later on a second reading of both. Each finding below is a failing case worked
 through the plan. The table gives its severity, the fix in the design (or the reason for none) and
 the bench or test that covers it. Findings R1 to R9 come from the first review, C1 to C3 from the
-second. Rows B1 to B10 are cases found later on the built circuit, and D1 to D5 cases of the stage-2
+second. Rows B1 to B11 are cases found later on the built circuit, and D1 to D5 cases of the stage-2
 DC loop found on the extracted channel. "Not built yet" means the covering bench or case does not exist in the project yet; each such
 item stands in the pending list of the sign-off configuration.
 
@@ -171,7 +171,7 @@ faults below in the benches rather than in the circuit. Each row names the run t
        of stage 2 saw different LNA nets, and the extracted channel gave HD2 of -58.8 dB at tt.
      - high
      - Every bus has a vss bus on each side, and the input buses are in the order lop, lip, lin, sip,
-       sin. thd reads -69.5 dB at tt and -66.2 dB at fast on the extracted channel.
+       sin. thd then read -69.5 dB at tt and -66.2 dB at fast on the extracted channel.
      - thd and thd_mismatch rows
    * - B9
      - ngspice's default gmin of 1e-12 S pulled the DC element's inner node, which its pA bound cannot
@@ -187,6 +187,12 @@ faults below in the benches rather than in the circuit. Each row names the run t
      - medium
      - The tones are 1.4 mV, which gives 0.50 to 0.55 V at every corner and a swap of 1 V or more.
      - settle bench, every corner at 0 C and 70 C
+   * - B11
+     - lna_stb holds the stage-2 input common mode fixed. In the channel the LNA common-mode loop
+       has less than 45 degrees.
+     - low
+     - None, because the loop is stable and settle and whole pass. The row says so.
+     - lna_pm_cm row
    * - D1
      - The a-side bound of each DC element had its body and drawn n-well on the stage-2 input that it
        bounds. With the kit's ddnwpsub at that well's drawn size, the inputs' common mode fell at 0.70

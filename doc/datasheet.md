@@ -4,8 +4,8 @@
 akaspike is a four-channel neural-probe recording front end for IHP SG13G2. Four electrode pads and a
 shared reference pad feed four capacitively coupled two-stage channels (C1/C2 x C3/C4 = 40 x 10) on the
 3.3 V sg13_hv devices, a differential 4:1 multiplexer picks one, and two unity-gain Miller buffers drive
-it into two 10 pF pads. The figures come from the sign-off run in build/signoff/akaspike (the run that `make corners`
-makes) and from `make model`. Each row names its source: the extracted channel (the drawn channel's
+it into two 10 pF pads. The figures come from the `make corners` sign-off run that `.ci/run` made on a clean clone of commit b0f62ee
+and from `make model`. Each row names its source: the extracted channel (the drawn channel's
 extraction, with the bias, readout and logic as schematic), the schematic, the model, the RTL or the
 routed logic.
 
@@ -38,28 +38,28 @@ setting and ramp vtune to the LFP setting (1.48 V) over 1 s.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| gain: 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 51.71 | 51.72 | 51.64 | extracted channels |
-| gain_mismatch: 1 kHz, pads to buffer output, LFP mode, every mismatch sample | 51 to 53 dB | 51.7 to 51.72 | 51.7 to 51.73 | 51.62 to 51.65 | extracted channels |
-| output_offset: differential DC offset at the buffer output, untrimmed; reported, not bound | reported (stretch) | -4.748 to 14.49 |  |  | extracted channels |
-| fl_lfp: low cut-off with the tuning pin at its LFP setting, both supply ends | 10 Hz or less | 2.25 to 2.336 | 2.34 to 2.451 | 2.141 to 2.16 | extracted channels |
-| fl_spike: low cut-off after the tuning pin is searched within 0 V to vdd | 270 to 330 Hz | 299.7 | 300 | 300.3 | extracted channel |
-| fh: high cut-off, LFP mode | 6900 Hz or more | 9749 | 8098 | 1.176e+04 | extracted channels |
-| thd: 5 mVpp differential at 100 Hz, LFP mode, channel extracted | -50 dB or less | -69.54 | -74.69 | -66.17 | extracted channels |
-| noise: input-referred, 10 Hz to 6.9 kHz, LFP mode, pads included, electrode noiseless, channel extracted | 5 uVrms or less | 3.111 | 3.049 | 3.31 | extracted channels |
-| noise_stretch | 3.5 uVrms or less (stretch) | 3.111 |  |  | extracted channels |
-| settle: to 0.1% after a select change between channels 1 V differential apart | 2 us or less | 0.5913 to 0.6117 | 0.6146 to 0.6512 | 0.5413 to 0.5505 | extracted channels |
+| gain: 1 kHz, pads to buffer output, LFP mode | 51 to 53 dB | 51.73 | 51.74 | 51.67 | extracted channels |
+| gain_mismatch: 1 kHz, pads to buffer output, LFP mode, every mismatch sample | 51 to 53 dB | 51.7 to 51.74 | 51.71 to 51.74 | 51.64 to 51.68 | extracted channels |
+| output_offset: differential DC offset at the buffer output, untrimmed; reported, not bound | reported (stretch) | -5.004 to 15.85 |  |  | extracted channels |
+| fl_lfp: low cut-off with the tuning pin at its LFP setting, both supply ends | 10 Hz or less | 2.377 to 2.425 | 2.536 to 2.644 | 2.001 to 2.088 | extracted channels |
+| fl_spike: low cut-off after the tuning pin is searched within 0 V to vdd | 270 to 330 Hz | 299.5 | 299.9 | 300 | extracted channel |
+| fh: high cut-off, LFP mode | 6900 Hz or more | 9746 | 8095 | 1.175e+04 | extracted channels |
+| thd: 5 mVpp differential at 100 Hz, LFP mode, channel extracted, read 5 to 45 ms after rst_n is released with vtune already at vtune_lfp, before the stage-2 DC loop has balanced. Where it has balanced (last four cycles of a 1.2 s record, make thd-balanced, extracted channel) the fast corner gives -63.76 dB | -50 dB or less | -68.99 | -72.74 | -68.37 | extracted channels |
+| noise: input-referred, 10 Hz to 6.9 kHz, LFP mode, pads included, electrode noiseless, channel extracted | 5 uVrms or less | 3.11 | 3.048 | 3.308 | extracted channels |
+| noise_stretch | 3.5 uVrms or less (stretch) | 3.11 |  |  | extracted channels |
+| settle: to 0.1% after a select change between channels 1 V differential apart | 2 us or less | 0.5855 to 0.6044 | 0.6106 to 0.646 | 0.5337 to 0.5438 | extracted channels |
 | crosstalk: neighbouring channel at 2 Vpp differential output, 1 kHz | 60 dB or more | 81.37 | 80.5 | 82.33 | extracted channels |
 | power | 1.6 mW or less | 1.008 |  |  | extracted channels |
 | whole_typ: make typ: 250 uV at 1 kHz and 5 mVpp at 100 Hz on every channel, multiplexer stepped through all four | 4 or more | 4 |  |  | extracted channels |
 | whole: every channel selected in turn, each gives its own tone at the specified gain | 4 or more | 4 | 4 | 4 | extracted channels |
 | lna_pm_diff | 45 deg or more | 88.27 | 87.67 | 89.15 | schematic |
-| lna_pm_cm | 45 deg or more | 64.31 | 66.67 | 61.37 | schematic |
-| stage2_pm_diff | 45 deg or more | 89.42 | 89.43 | 89.42 | schematic |
-| stage2_pm_cm | 45 deg or more | 80.99 | 81.43 | 79.69 | schematic |
+| lna_pm_cm: with the stage-2 input common mode held at a fixed voltage (lna_stb). In the channel only the stage-2 input pair and C4 hold that common mode, and the LNA common-mode loop has less than 45 deg of margin | 45 deg or more | 64.31 | 66.67 | 61.37 | schematic |
+| stage2_pm_diff | 45 deg or more | 89.43 | 89.44 | 89.43 | schematic |
+| stage2_pm_cm | 45 deg or more | 81.36 | 81.78 | 80.11 | schematic |
 | buffer_pm: unity gain into the 10 pF pad | 45 deg or more | 73.84 | 76.91 | 69.95 | schematic |
 | bias_startup: reference current within 10% of its final value after the supply ramp | 100 us or less | 0 | 0 | 0 | extracted channels |
 | channel_startup: from rst_n release after the supply ramp until the channel output stays within 100 mV differential of zero, no input | 1000 us or less | 0 | 0 | 0 | extracted channels |
-| model_noise: model against transistors, integrated input noise, 10 Hz to 6.9 kHz | 10 % or less | 1.711 | 2.034 | 0.6774 | model |
+| model_noise: model against transistors, integrated input noise, 10 Hz to 6.9 kHz | 10 % or less | 1.661 | 1.981 | 0.6348 | model |
 | logic_bench | 0 or less | 0 |  |  | RTL (Icarus) |
 | logic_reset | 0 or less | 0 |  |  | RTL (Icarus) |
 | flow_setup_slow | 0 ns or more | 77.59 |  |  | routed layout (OpenROAD) |
@@ -68,13 +68,16 @@ setting and ramp vtune to the LFP setting (1.48 V) over 1 s.
 | flow_hold_fast | 0 ns or more | 0.1292 |  |  | routed layout (OpenROAD) |
 | flow_route | 0 or less | 0 |  |  | routed layout (OpenROAD) |
 | whole_tone: multiplexer sweep with channel 0's LFP tone at 10 mVpp, twice the specified LFP | 4 or more | 4 |  |  | extracted channels |
-| thd_mismatch: 5 mVpp at 100 Hz, LFP mode, 3.0 V, unequal DC element bounds from fixed-seed mismatch | -50 dB or less |  | -78.76 to -53.76 | -64.23 to -55.73 | extracted channels |
-| reset_release_offset: rst_n released at the LFP peak with vtune at the spike setting, vtune then ramped to vtune_lfp over 200 ms; output offset after the ramp | -100 to 100 mV |  | 25.28 |  | extracted channels |
+| thd_mismatch: 5 mVpp at 100 Hz, LFP mode, 3.0 V, unequal DC element bounds from fixed-seed mismatch | -50 dB or less |  | -80.24 to -55.87 | -66.43 to -56.48 | extracted channels |
+| reset_release_offset: rst_n released at the LFP peak with vtune at the spike setting, vtune then ramped to vtune_lfp over 200 ms; output offset after the ramp | -100 to 100 mV |  | 64.62 |  | extracted channels |
+| dc_hold_cm: one channel, no input, 1 s after reset release: largest distance of the stage-2 inputs' common mode from vcm_out, 10 ms to 1 s | 50 mV or less |  |  | 8.486 to 9.451 | extracted channel |
+| dc_hold_drift: one channel, no input: drift of the stage-2 inputs' common mode over the last half second of the 1 s record | 10 mV/s or less |  |  | 0.09203 to 2.035 | extracted channel |
+| dc_element_leak_offset: DC element voltage that carries the whole of one stage-2 input's reset-switch leakage, the output offset if the other side leaked nothing | 50 mV or less | 0.1577 | 0.2463 | 19.86 | schematic DC element |
 
 Ranges are over the rows' mismatch samples or conditions at that corner. The sign-off table calls
 every transistor figure "on the schematic", because the bias, readout and logic have no layout; the
 channels in those benches are the extracted channel. The output offset, untrimmed,
-is -4.7 to 14.5 mV at tt over 12 fixed seeds (extracted channels).
+is -5.0 to 15.9 mV at tt over 12 fixed seeds (extracted channels).
 
 ## Model
 
